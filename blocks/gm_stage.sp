@@ -22,11 +22,4 @@ XM4      FP    VCAS  DN    VSS  sg13_lv_nmos  w=4u   l=0.25u  ng=2
 * Tail
 XM0      TAIL  VTAIL VSS   VSS  sg13_lv_nmos  w=20u  l=1u     ng=16  $ 36 uA, sixteen fingers of the bias tail unit, L for output resistance
 
-* Wire loads
-XCWGP    GP    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-XCWGN    GN    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-XCWT     TAIL  VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-XCWDP    DP    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-XCWDN    DN    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-
 .ends gm_stage
