@@ -48,8 +48,7 @@ XCSN  sense VSS   cap_cmim w=10u l=10u                         $ about 150 fF ag
 XMKPD sense PD    VSS    VSS sg13_lv_nmos w=0.15u l=0.2u       $ holds sense low in PD
 
 XSWS  su_top PD    VDD    VDD sg13_lv_pmos w=0.3u  l=0.13u     $ disables the start-up in PD
-XRSU  su_top su_bot VSS   rhigh w=1u l=14u                     $ 20 kohm current sense for the bench
-XMS   vgn    sense su_bot VDD sg13_lv_pmos w=0.3u  l=1u        $ start-up injector, a few uA
+XMS   vgn    sense su_top VDD sg13_lv_pmos w=0.3u  l=1u        $ start-up injector, a few uA
 
 * ------------------------------------------------------------------------------
 * BIASOK detector
@@ -62,80 +61,98 @@ XOKN2 BIASOK senseb VSS   VSS sg13_lv_nmos w=0.15u l=0.2u      $ NOR
 XOKN3 BIASOK PD    VSS    VSS sg13_lv_nmos w=0.15u l=0.2u      $ NOR
 
 * ------------------------------------------------------------------------------
-* VTAIL: tail replica under a pair replica
+* Input stack references
 * ------------------------------------------------------------------------------
-* A plain diode would run the tail unit at Vds = Vgs, about 0.2 V above the real
-* tail node, and the pair current came out 17 % low at slow. MTX is one pair
-* finger at the pair's density with its gate on VCMI, so the tail unit sits at
-* the tail node's own voltage.
-XSWT  ptail PD    VDD VDD sg13_lv_pmos w=4.5u  l=0.13u         $ PD switch, 2.25 uA
-XMPT  VTAIL VBP   ptail VDD sg13_lv_pmos w=1.85u l=1u          $ 2.25 uA, one folding-source finger
-XMTX  VTAIL VCMI  ttail VSS sg13_lv_nmos w=1u    l=0.25u       $ one finger of the input pair
-XMT   ttail VTAIL VSS VSS sg13_lv_nmos w=1.25u l=1u            $ one finger of the tail
+* Every reference is a diode on a self-cascode (Sooch) pair of the signal
+* device's own type and density: the lower device of the pair runs in triode
+* under a diode that shares its gate, so its drain sits near that device's
+* saturation voltage at every corner. Each branch has one operating point once
+* the multiplier runs. x replicates the tail node and y the pair's drain node;
+* VCMI and VCAS are pair and cascode diodes standing on them, so the real tail
+* and pair see the same drops. Quarter-current branches keep the bias current
+* down.
+XSW1  p1    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
+XMP1  g1    VBP   p1    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
+XMD1  g1    g1    x     VSS sg13_lv_nmos w=0.31u l=1u          $ tail diode, quarter finger
+XMT1  x     g1    VSS   VSS sg13_lv_nmos w=0.18u l=1u          $ triode, carries 1.25 IA
 
-* ------------------------------------------------------------------------------
-* VCMI: pair replica lifted by 0.2 V, buffered
-* ------------------------------------------------------------------------------
-XSWI  pcmi  PD    VDD   VDD sg13_lv_pmos w=2u    l=0.13u       $ PD switch, 1 uA
-XMPI  cmref VBP   pcmi  VDD sg13_lv_pmos w=0.83u l=1u          $ 1 uA mirror
-XMI   cmref cmref tcmi  VSS sg13_lv_nmos w=0.44u l=0.25u       $ pair density, 8 um per 18 uA
-XRI   tcmi  VSS   VSS   rhigh w=1u l=141u                      $ 200 kohm, tail node at 0.2 V
+XSW2  p2    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
+XMPI  cmref VBP   p2    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
+XMI   cmref cmref x     VSS sg13_lv_nmos w=0.25u l=0.25u       $ pair diode, quarter finger
+
+XSW3  p3    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
+XMP3  g3    VBP   p3    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
+XMD3  g3    g3    y     VSS sg13_lv_nmos w=0.25u l=0.25u       $ pair diode, quarter finger
+XMT3  y     g3    y1    VSS sg13_lv_nmos w=0.2u  l=0.25u       $ triode, carries 0.75 IA
+XMT3B y1    g3    x     VSS sg13_lv_nmos w=0.2u  l=0.25u       $ triode, second half
+
+XSWC  pcas  PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
+XMPC  VCAS  VBP   pcas  VDD sg13_lv_pmos w=0.92u l=1u          $ half folding-source finger
+XMC   VCAS  VCAS  y     VSS sg13_lv_nmos w=0.25u l=0.25u       $ cascode diode, half finger
+
+* VTAIL: one tail finger under one pair finger gated by cmref, so the tail unit
+* runs at the real tail node's voltage.
+XSWT  ptail PD    VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u       $ PD switch, 2.25 uA
+XMPT  VTAIL VBP   ptail VDD sg13_lv_pmos w=1.85u l=1u          $ one folding-source finger
+XMTX  VTAIL cmref ttail VSS sg13_lv_nmos w=1u    l=0.25u       $ one pair finger
+XMT   ttail VTAIL VSS   VSS sg13_lv_nmos w=1.25u l=1u          $ one tail finger
 
 * The pair gates hang on VCMI through RG with 2 pF coupling capacitors each,
-* which the 1 uA replica alone would take over 2 us to charge after PD falls.
-* A two-stage follower sources up to tens of uA and rests at 1 uA.
-XSWE  pota  PD    VDD   VDD sg13_lv_pmos w=2u    l=0.13u       $ PD switch, 1 uA
+* which the reference alone would take microseconds to charge after PD falls.
+* A two-stage follower sources tens of uA and rests at 2.2 uA.
+XSWE  pota  PD    VDD   VDD sg13_lv_pmos w=2u    l=0.13u       $ PD switch
 XME1  xcmi  cmref tota  VSS sg13_lv_nmos w=2u    l=0.5u        $ input pair, weak inversion
 XME2  dota  VCMI  tota  VSS sg13_lv_nmos w=2u    l=0.5u        $ input pair, feedback side
-XMEP1 dota  dota  pota  VDD sg13_lv_pmos w=0.83u l=1u          $ mirror, 0.5 uA
-XMEP2 xcmi  dota  pota  VDD sg13_lv_pmos w=0.83u l=1u          $ mirror, 0.5 uA
-XMET  tota  VTAIL VSS   VSS sg13_lv_nmos w=0.56u l=1u          $ 1 uA tail from the tail line
+XMEP1 dota  dota  pota  VDD sg13_lv_pmos w=0.83u l=1u          $ mirror
+XMEP2 xcmi  dota  pota  VDD sg13_lv_pmos w=0.83u l=1u          $ mirror
+XMET  tota  VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ 1.1 uA tail, one fixed-sink finger
 XCE   xcmi  VDD   cap_cmim w=7u l=7u                           $ compensation, dominant pole
-XSWF  pfol  PD    VDD   VDD sg13_lv_pmos w=2u    l=0.13u       $ PD switch, 1 uA
-XMF   VCMI  xcmi  pfol  VDD sg13_lv_pmos w=1.66u l=1u ng=2     $ output, 1 uA at the mirror's Vsg
-XMFS  VCMI  VTAIL VSS   VSS sg13_lv_nmos w=0.56u l=1u          $ 1 uA output sink
+XSWF  pfol  PD    VDD   VDD sg13_lv_pmos w=2u    l=0.13u       $ PD switch
+XMF   VCMI  xcmi  pfol  VDD sg13_lv_pmos w=1.66u l=1u ng=2     $ output
+XMFS  VCMI  VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ 1.1 uA output sink
 
 * ------------------------------------------------------------------------------
-* VCAS: cascode replica lifted by 0.4 V
+* Output stack references
 * ------------------------------------------------------------------------------
-XSWC  pcas  PD    VDD  VDD sg13_lv_pmos w=2u    l=0.13u        $ PD switch, 1 uA
-XMPC  VCAS  VBP   pcas VDD sg13_lv_pmos w=0.83u l=1u           $ 1 uA mirror
-XMC   VCAS  VCAS  tcas VSS sg13_lv_nmos w=0.22u l=0.25u        $ cascode density, 4 um per 18 uA
-XRC   tcas  VSS   VSS  rhigh w=1u l=282u                       $ 400 kohm, tail plus pair Vds
+* s replicates the sinks' drain node on a fixed-sink self-cascode pair. VBNC is
+* a sink-cascode diode standing on s, and VCMO a sink-cascode self-cascode pair
+* on s, so the outputs rest one cascode saturation voltage plus margin above
+* the sinks' drain.
+XSW5  p5    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
+XMP5  g5    VBP   p5    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
+XMD5  g5    g5    s     VSS sg13_lv_nmos w=2.25u l=8u          $ fixed-sink diode, half finger
+XMT5  s     g5    VSS   VSS sg13_lv_nmos w=1.1u  l=8u          $ triode, carries IA
+
+XSWD  pbnc  PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
+XMPD  VBNC  VBP   pbnc  VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
+XMD   VBNC  VBNC  s     VSS sg13_lv_nmos w=0.29u l=0.5u        $ sink-cascode diode, quarter unit
+
+XSWO  pcmo  PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
+XMPO  g7    VBP   pcmo  VDD sg13_lv_pmos w=0.92u l=1u          $ half folding-source finger
+XMD7  g7    g7    VCMO  VSS sg13_lv_nmos w=0.57u l=0.5u        $ sink-cascode diode, half unit
+XMT7  VCMO  g7    s7a   VSS sg13_lv_nmos w=0.15u l=0.5u        $ triode, three in series
+XMT7B s7a   g7    s7b   VSS sg13_lv_nmos w=0.15u l=0.5u        $ triode
+XMT7C s7b   g7    s     VSS sg13_lv_nmos w=0.15u l=0.5u        $ triode
+
+* VBN: one fixed-sink finger under a sink-cascode unit gated by VBNC
+XSWN  pbn   PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
+XMPN  VBN   VBP   pbn   VDD sg13_lv_pmos w=0.92u l=1u          $ half folding-source finger
+XMNC  VBN   VBNC  snk   VSS sg13_lv_nmos w=0.57u l=0.5u        $ sink-cascode, half unit
+XMN   snk   VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ one fixed-sink finger, 1.1 uA
 
 * ------------------------------------------------------------------------------
-* VBCG: common-gate replica hung from VDD
+* VBCG: common-gate diode on a folding-source self-cascode pair
 * ------------------------------------------------------------------------------
-XRG   VDD   scg   VSS  rhigh w=1u l=155u                       $ 220 kohm, folding-source headroom
-XMG   VBCG  VBCG  scg  VDD sg13_lv_pmos w=0.375u l=0.25u       $ common-gate density, 24 um per 16 uA
-XSWG  VBCG  PDB   dcg  VSS sg13_lv_nmos w=1u l=0.13u           $ PD switch
-XMGN  dcg   VTAIL VSS  VSS sg13_lv_nmos w=0.56u l=1u           $ 1 uA sink from the tail line
-
-* ------------------------------------------------------------------------------
-* VBN: sink replica
-* ------------------------------------------------------------------------------
-XSWN  pbn   PD    VDD  VDD sg13_lv_pmos w=4.5u  l=0.13u        $ PD switch, 2.25 uA
-XMPN  VBN   VBP   pbn  VDD sg13_lv_pmos w=1.85u l=1u           $ 2.25 uA, one folding-source finger
-XMN   VBN   VBN   VSS  VSS sg13_lv_nmos w=4.5u  l=8u           $ one finger of the fixed sinks
-
-* ------------------------------------------------------------------------------
-* VBNC: wide-swing cascode bias
-* ------------------------------------------------------------------------------
-XSWD  pbnc  PD    VDD  VDD sg13_lv_pmos w=2u    l=0.13u        $ PD switch, 1 uA
-XMPD  VBNC  VBP   pbnc VDD sg13_lv_pmos w=0.83u l=1u           $ 1 uA mirror
-XMD   VBNC  VBNC  tbnc VSS sg13_lv_nmos w=0.25u l=0.5u         $ sink-cascode density, 4 um per 16 uA
-XRD   tbnc  VSS   VSS  rhigh w=1u l=141u                       $ 200 kohm, sink Vds
-
-* ------------------------------------------------------------------------------
-* VCMO: output common-mode reference
-* ------------------------------------------------------------------------------
-* A cascode-replica diode falls with temperature and its 0.1 V source drop
-* rises, so VCMO stays near 0.5 V at every corner, about 0.15 V above the
-* knee of the sink stack.
-XSWO  pcmo  PD    VDD  VDD sg13_lv_pmos w=2u    l=0.13u        $ PD switch, 1 uA
-XMPO  VCMO  VBP   pcmo VDD sg13_lv_pmos w=0.83u l=1u           $ 1 uA mirror
-XMO   VCMO  VCMO  tcmo VSS sg13_lv_nmos w=0.25u l=0.5u         $ sink-cascode density
-XRO   tcmo  VSS   VSS  rhigh w=1u l=70.5u                      $ 100 kohm
+* f replicates the folding node from VDD, so IFP sits one folding-source
+* saturation voltage plus margin below VDD.
+XMT9  f     g9    f9    VDD sg13_lv_pmos w=0.28u l=1u          $ triode, carries 0.5 IA
+XMT9B f9    g9    VDD   VDD sg13_lv_pmos w=0.28u l=1u          $ triode, second half
+XMD9  g9    g9    f     VDD sg13_lv_pmos w=0.46u l=1u          $ folding-source diode, quarter finger
+XSW9  g9    PDB   d9    VSS sg13_lv_nmos w=0.5u  l=0.13u       $ PD switch
+XMS9  d9    VBN   VSS   VSS sg13_lv_nmos w=2.25u l=8u          $ 0.56 uA, half fixed-sink finger
+XMG   VBCG  VBCG  f     VDD sg13_lv_pmos w=0.84u l=0.25u       $ common-gate diode, quarter unit
+XSWG  VBCG  PDB   dcg   VSS sg13_lv_nmos w=0.5u  l=0.13u       $ PD switch
+XMGN  dcg   VBN   VSS   VSS sg13_lv_nmos w=2.25u l=8u          $ 0.56 uA, half fixed-sink finger
 
 * ------------------------------------------------------------------------------
 * Power-down clamps
@@ -145,11 +162,16 @@ XCLT  VTAIL PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLI  VCMI  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLR  cmref PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLC  VCAS  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
-XCLN  VBN   PD  VSS VSS sg13_lv_nmos w=1u   l=0.13u            $ 2.8 pF of sink gates
+XCLN  VBN   PD  VSS VSS sg13_lv_nmos w=1u   l=0.13u            $ sink gates
 XCLD  VBNC  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCL1  g1    PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCL3  g3    PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCL5  g5    PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+XCL7  g7    PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLO  VCMO  PD  VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 XCLP  VBP   PDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
 XCLG  VBCG  PDB VDD VDD sg13_lv_pmos w=0.6u l=0.13u
+XCL9  g9    PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 XCLE  xcmi  PDB VDD VDD sg13_lv_pmos w=0.3u l=0.13u
 
 .ends bias

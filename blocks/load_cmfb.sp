@@ -2,7 +2,7 @@
 * load_cmfb.sp   Wide-swing load, gain resistors and common-mode loop
 * ------------------------------------------------------------------------------------------
 
-.subckt load_cmfb OUTP OUTN CMA CMG VBN VBNC VCMO VTAIL RST PD VDD VSS
+.subckt load_cmfb OUTP OUTN CMA CMG VBN VBNC VCMO VBP RST PD VDD VSS
 
 * Gain resistors, centre tap senses the common mode
 XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=60u    $ 85 kohm, half of RL
@@ -12,43 +12,39 @@ XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=60u    $ 85 kohm
 XM17     OUTP  VBNC  SP    VSS  sg13_lv_nmos  w=8u   l=0.5u   ng=4   $ 15.75 uA, low saturation voltage for swing
 XM18     OUTN  VBNC  SN    VSS  sg13_lv_nmos  w=8u   l=0.5u   ng=4
 
-* Fixed sinks. They set the output offset, so the area gives sigma(dI/I) near 0.6 %.
-XM19     SP    VBN   VSS   VSS  sg13_lv_nmos  w=22.5u l=8u    ng=5   $ 11.25 uA, five fingers of the bias unit, 180 um2
-XM20     SN    VBN   VSS   VSS  sg13_lv_nmos  w=22.5u l=8u    ng=5
+* Fixed sinks. They set the output offset, so the area is large (360 um2).
+XM19     SP    VBN   VSS   VSS  sg13_lv_nmos  w=45u   l=8u    ng=10  $ 11.25 uA, ten fingers of the bias unit
+XM20     SN    VBN   VSS   VSS  sg13_lv_nmos  w=45u   l=8u    ng=10
 
-* Controlled sinks, 4.5 uA a side, so the loop can take up a 25 % error between the folded
-* current and the fixed sinks
-XM21a    SP    CMG   VSS   VSS  sg13_lv_nmos  w=3u   l=4u            $ unit of the CMA diode
-XM21b    SP    CMG   VSS   VSS  sg13_lv_nmos  w=3u   l=4u
-XM22a    SN    CMG   VSS   VSS  sg13_lv_nmos  w=3u   l=4u
-XM22b    SN    CMG   VSS   VSS  sg13_lv_nmos  w=3u   l=4u
+* Controlled sinks, 0.5 uA to 5 uA a side over the corners. The amplifier gives the loop its
+* DC gain, so these stay small, which keeps their offset and the CMG node's capacitance low.
+XM21     SP    CMG   VSS   VSS  sg13_lv_nmos  w=2u   l=2u
+XM22     SN    CMG   VSS   VSS  sg13_lv_nmos  w=2u   l=2u
 
-* Common-mode amplifier. RD between the split tails lowers the pair's gm without a DC drop,
-* which sets the loop's unity-gain frequency well below the pole of the CMA diode.
-XM23a    CTS   VTAIL VSS   VSS  sg13_lv_nmos  w=1.25u l=1u           $ 2.25 uA, one finger of the tail
-XM23b    CTR   VTAIL VSS   VSS  sg13_lv_nmos  w=1.25u l=1u
-XRD      CTS   CTR   VSS  rhigh  w=0.5u  l=34u    $ 100 kohm degeneration
-XM24     CD    CMS   CTS   VSS  sg13_lv_nmos  w=1.2u l=0.5u          $ sense input, gm/ID near 14
-XM25     CR    VCMO  CTR   VSS  sg13_lv_nmos  w=1.2u l=0.5u          $ reference input
-XM26     CD    CD    VDD   VDD  sg13_lv_pmos  w=2.4u l=1u            $ diode, 2.25 uA
-XM27     CR    CR    VDD   VDD  sg13_lv_pmos  w=2.4u l=1u            $ diode, balances the pair
-XM28a    CMA   CD    VDD   VDD  sg13_lv_pmos  w=2.4u l=1u            $ mirror, two units, 4.5 uA
-XM28b    CMA   CD    VDD   VDD  sg13_lv_pmos  w=2.4u l=1u
-XM29a    CMA   CMA   VSS   VSS  sg13_lv_nmos  w=3u   l=4u            $ diode, two units
-XM29b    CMA   CMA   VSS   VSS  sg13_lv_nmos  w=3u   l=4u
+* Common-mode amplifier. VCMO reaches 0.55 V at 1.08 V and 85 C, so the input pair is PMOS
+* with its body on its source and a long, narrow tail that needs under 0.1 V. Its high-impedance
+* output drives the controlled sinks, and CC from each output to CMG splits the poles like a
+* Miller capacitor: the unity-gain frequency is the pair's gm over CC. CC is invisible to the
+* differential signal, since the two outputs' currents cancel at CMG.
+XM23     CT    VBP   VDD   VDD  sg13_lv_pmos  w=0.3u l=4u            $ tail, about 0.1 uA at typical
+XM24     CD    CMS   CT    CT   sg13_lv_pmos  w=4u   l=0.5u          $ sense input
+XM25     CMA   VCMO  CT    CT   sg13_lv_pmos  w=4u   l=0.5u          $ reference input
+XM26     CD    CD    VSS   VSS  sg13_lv_nmos  w=1u   l=2u            $ load diode
+XM27     CMA   CD    VSS   VSS  sg13_lv_nmos  w=1u   l=2u            $ load mirror, amplifier output
+XCCP     OUTP  CMG   cap_cmim  w=14u  l=14u        $ 200 fF, pole splitting
+XCCN     OUTN  CMG   cap_cmim  w=14u  l=14u
 
 * Reset switch and power-down pull-downs
 XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 170 kohm
 XM31     OUTP  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
 XM32     OUTN  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
+XM33     CMA   PD    VSS   VSS  sg13_lv_nmos  w=0.3u l=0.13u
 
 * Wire loads
 XCWS     CMS   VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
 XCWSP    SP    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
 XCWSN    SN    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-XCWTS    CTS   VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-XCWTR    CTR   VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
+XCWT     CT    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
 XCWD     CD    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
-XCWR     CR    VSS   cap_cmim  w=1.14u l=1.14u    $ wire load
 
 .ends load_cmfb
