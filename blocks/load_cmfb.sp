@@ -9,8 +9,8 @@ XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=60u    $ 85 kohm, half of RL
 XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=60u    $ 85 kohm
 
 * Sink cascodes
-XM17     OUTP  VBNC  SP    VSS  sg13_lv_nmos  w=8u   l=0.5u   ng=4   $ 15.75 uA, low saturation voltage for swing
-XM18     OUTN  VBNC  SN    VSS  sg13_lv_nmos  w=8u   l=0.5u   ng=4
+XM17 OUTP VBNC SP VSS sg13_lv_nmos w=12u l=0.5u ng=6           $ 15.75 uA, low saturation voltage for swing
+XM18 OUTN VBNC SN VSS sg13_lv_nmos w=12u l=0.5u ng=6          
 
 * Fixed sinks. They set the output offset, so the area is large (360 um2).
 XM19     SP    VBN   VSS   VSS  sg13_lv_nmos  w=45u   l=8u    ng=10  $ 11.25 uA, ten fingers of the bias unit
