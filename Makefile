@@ -14,6 +14,9 @@ all: build
 
 include mk/logic.mk
 include mk/flow.mk
+include mk/survey.mk
+include mk/targets.mk
+include mk/layout.mk
 
 # ---- Set-up -------------------------------------------------------------------------------
 setup:
@@ -21,7 +24,7 @@ setup:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -e ./python
 
 # ---- Build --------------------------------------------------------------------------------
-build: gates cosim
+build: gates cosim layout
 
 # ---- Whole circuit at typical, and one bench at one corner --------------------------------
 main: setup build

@@ -26,8 +26,53 @@ CLP      outp  0     200f
 CLN      outn  0     200f
 CLB      biasok 0    50f
 
-* Mean over 40 whole LO periods, after ten output time constants
+* ---- Saved vectors -------------------------------------------------------------------------
+.save v(outp) v(outn) v(xdut.vcmo)
++ @n.xdut.xload.xm17.nsg13_lv_nmos[vds]
++ @n.xdut.xload.xm17.nsg13_lv_nmos[vdss]
++ @n.xdut.xload.xm18.nsg13_lv_nmos[vds]
++ @n.xdut.xload.xm18.nsg13_lv_nmos[vdss]
++ @n.xdut.xload.xm19.nsg13_lv_nmos[vds]
++ @n.xdut.xload.xm19.nsg13_lv_nmos[vdss]
++ @n.xdut.xload.xm20.nsg13_lv_nmos[vds]
++ @n.xdut.xload.xm20.nsg13_lv_nmos[vdss]
+
+* Means over 40 whole LO periods, after ten output time constants. The sink stack margin is
+* the least Vds - Vdsat of the sink cascodes and fixed sinks at the end of the window. A
+* measure that cannot run leaves its vector undefined, and the line that uses it stops the run.
 .tran 20p 0.4u 0 40p
-.meas tran out_offset_v avg par('v(outp)-v(outn)') from=0.3u to=0.4u
-.meas tran out_offset_mv param='out_offset_v*1000'
+
+.control
+run
+let difference = v(outp) - v(outn)
+let common = (v(outp) + v(outn)) / 2
+meas tran out_offset_v avg difference     from=0.3u to=0.4u
+meas tran out_cm_v     avg common         from=0.3u to=0.4u
+meas tran vcmo_v       avg v(xdut.vcmo)   from=0.3u to=0.4u
+let out_offset_mv = out_offset_v * 1000
+let cm_error_mv = (out_cm_v - vcmo_v) * 1000
+echo "out_offset_mv = $&out_offset_mv"
+echo "cm_error_mv = $&cm_error_mv"
+
+meas tran vds_xm17  find @n.xdut.xload.xm17.nsg13_lv_nmos[vds]  at=0.4u
+meas tran vdss_xm17 find @n.xdut.xload.xm17.nsg13_lv_nmos[vdss] at=0.4u
+meas tran vds_xm18  find @n.xdut.xload.xm18.nsg13_lv_nmos[vds]  at=0.4u
+meas tran vdss_xm18 find @n.xdut.xload.xm18.nsg13_lv_nmos[vdss] at=0.4u
+meas tran vds_xm19  find @n.xdut.xload.xm19.nsg13_lv_nmos[vds]  at=0.4u
+meas tran vdss_xm19 find @n.xdut.xload.xm19.nsg13_lv_nmos[vdss] at=0.4u
+meas tran vds_xm20  find @n.xdut.xload.xm20.nsg13_lv_nmos[vds]  at=0.4u
+meas tran vdss_xm20 find @n.xdut.xload.xm20.nsg13_lv_nmos[vdss] at=0.4u
+let stack_margin_mv = vds_xm17 - vdss_xm17
+if vds_xm18 - vdss_xm18 < stack_margin_mv
+  let stack_margin_mv = vds_xm18 - vdss_xm18
+end
+if vds_xm19 - vdss_xm19 < stack_margin_mv
+  let stack_margin_mv = vds_xm19 - vdss_xm19
+end
+if vds_xm20 - vdss_xm20 < stack_margin_mv
+  let stack_margin_mv = vds_xm20 - vdss_xm20
+end
+let stack_margin_mv = stack_margin_mv * 1000
+echo "stack_margin_mv = $&stack_margin_mv"
+.endc
 .end

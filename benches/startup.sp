@@ -1,258 +1,278 @@
-AMPLE-RX bias start-up bench
-* ==============================================================================
-* startup.sp: bias start-up from supply ramps and PD release
-* ==============================================================================
+AMPLE-RX bias start-up from supply ramps and PD release, receiver as load
+* ------------------------------------------------------------------------------------------
+* startup.sp   Bias start-up against its intended operating point
+* ------------------------------------------------------------------------------------------
 
-.param tr=1n vdd0=0 pdhigh=0 trel=0.5u
+.param tramp=1n vstart=0 pdstart=0 trel=1u force=0
 
-* ------------------------------------------------------------------------------
-* Supplies and power-down
-* ------------------------------------------------------------------------------
-VDD   VDD 0 PWL(0 {vdd0*vdd} {tr} {vdd})
-VPD   PD  0 PWL(0 {pdhigh*vdd} {trel} {pdhigh*vdd} {trel+1n} 0)
+* The PD-release survey sets release_only to 1 and skips the ramps.
+.param release_only=0
+.csparam release_only={release_only}
 
-* Loads get their own supply so that i(VDD) is the bias block alone.
-EDDL  VDDL 0 VDD 0 1
+* ---- Receiver with the pair's tail current on its own pin ----------------------------------
+* Same wiring as rx_analog, except that rx_core's VSS pin returns through Vpair, whose
+* current is the input pair's tail current. The drawn core keeps no device names, so the
+* pair current is read at the pin.
+.subckt rx_analog_tap RFP RFN LOP LON OUTP OUTN RST PD BIASOK VDD VSS
+Xcore    RFP RFN VCMI VCMI LOP LON IFP IFN VCAS VTAIL VBP VDD VSSC          rx_core
+Xcg      IFP IFN OUTP OUTN VBCG VDD                                        cg_stage
+Xload    OUTP OUTN CMFB CMFB VBN VBNC VCMO VBP RST PD VDD VSS              load_cmfb
+Xbias    PD VTAIL VCAS VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS          bias
+XCWIP    IFP   VSS   cap_cmim  w=1.6u  l=1.6u
+XCWIN    IFN   VSS   cap_cmim  w=1.6u  l=1.6u
+XCWOP    OUTP  VSS   cap_cmim  w=2.5u  l=2.5u
+XCWON    OUTN  VSS   cap_cmim  w=2.5u  l=2.5u
+XCWCM    CMFB  VSS   cap_cmim  w=1.14u l=1.14u
+Vpair    VSSC  VSS   0
+.ends rx_analog_tap
 
-XBIAS PD VTAIL VCAS VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD 0 bias
+* ---- Supply and controls -----------------------------------------------------------------
+* PD, when it starts high, rises with the supply and falls at trel.
+VDD      vdd   0     pwl(0 {vstart*vdd} {tramp} {vdd})
+VPD      pds   0     pwl(0 0 100n {pdstart*vdd} {trel} {pdstart*vdd} {trel+1n} 0)
+RPD      pds   pd    50
 
-* ------------------------------------------------------------------------------
-* Receiver loads
-* ------------------------------------------------------------------------------
-* Drains and sources of the loads follow VDD through controlled sources at
-* their nominal levels.
-EFP   nfp   0 VDD 0 0.75
-ETAIL ntail 0 VDD 0 0.17
-EPD   npd   0 VDD 0 0.33
-ESCG  nscg  0 VDD 0 0.82
-EIF   nif   0 VDD 0 0.42
-ESNK  nsnk  0 VDD 0 0.17
-EOUT  nout  0 VDD 0 0.42
-ECM   ncm   0 VDD 0 0.8
-ECMD  ncmd  0 VDD 0 0.25
+* outputs released
+VRST     rst   0     0
 
-* folding sources and CMFB tail
-XLF1  nfp  VBP VDDL VDDL sg13_lv_pmos w=27.75u l=1u ng=15
-XLF2  nfp  VBP VDDL VDDL sg13_lv_pmos w=27.75u l=1u ng=15
+* LO held static
+VLOP     lops  0     0
+RLOP     lops  lop   50
+RLON     vdd   lon   50
 
-* tail
-XLT   ntail VTAIL 0 0 sg13_lv_nmos w=20u l=1u ng=16
-XLT2  ncmt  VTAIL 0 0 sg13_lv_nmos w=1.25u l=1u
-XLT3  ncmt  VTAIL 0 0 sg13_lv_nmos w=1.25u l=1u
+* RF source at zero EMF
+RRFP     rfp   0     50
+RRFN     rfn   0     50
+CPADP    rfp   0     200f
+CPADN    rfn   0     200f
 
-* pair gates through their gate resistors and coupling capacitors
-XLRG1 VCMI  gp    0  rhigh w=0.5u l=13.5u
-XLRG2 VCMI  gn    0  rhigh w=0.5u l=13.5u
-XLC1  gp    rfp   cap_cmim w=36u l=36u
-XLC2  gn    rfn   cap_cmim w=36u l=36u
-RRFP  rfp   0     50
-RRFN  rfn   0     50
-XLP1  npd   gp    ntail 0 sg13_lv_nmos w=8u l=0.25u ng=8
-XLP2  npd   gn    ntail 0 sg13_lv_nmos w=8u l=0.25u ng=8
+* ---- Receiver and loads --------------------------------------------------------------------
+Xdut     rfp rfn lop lon outp outn rst pd biasok vdd 0        rx_analog_tap
+CLP      outp  0     200f
+CLN      outn  0     200f
+CLB      biasok 0    50f
 
-* cascodes
-XLK1  nfp   VCAS  npd   0 sg13_lv_nmos w=4u l=0.25u ng=2
-XLK2  nfp   VCAS  npd   0 sg13_lv_nmos w=4u l=0.25u ng=2
-
-* common-gate stage
-XLG1  nif   VBCG  nscg VDDL sg13_lv_pmos w=24u l=0.25u ng=4
-XLG2  nif   VBCG  nscg VDDL sg13_lv_pmos w=24u l=0.25u ng=4
-
-* sinks and sink cascodes
-XLN1  nsnk  VBN   0    0 sg13_lv_nmos w=22.5u l=8u ng=5
-XLN2  nsnk  VBN   0    0 sg13_lv_nmos w=22.5u l=8u ng=5
-XLD1  nout  VBNC  nsnk 0 sg13_lv_nmos w=8u  l=0.5u ng=4
-XLD2  nout  VBNC  nsnk 0 sg13_lv_nmos w=8u  l=0.5u ng=4
-
-* CMFB reference input
-XLO   ncmd  VCMO  ncmt 0 sg13_lv_nmos w=1.2u l=0.5u
-
-* sequencer input
-CLOK  BIASOK 0 5f
-
-* ------------------------------------------------------------------------------
-* Resistor replicas
-* ------------------------------------------------------------------------------
-* Copies of RB and the start-up sense resistor carry 1 uA, so the bench reads
-* both resistances at the corner's process and temperature.
-IRB   0 nrb 1u
-XRRB  nrb 0 0 rhigh w=1u l=20u
-IRSU  0 nrsu 1u
-XRRSU nrsu 0 0 rhigh w=1u l=14u
-
-.nodeset v(xbias.vgn)=0.38 v(VBP)=0.7
+* ---- Intended state -----------------------------------------------------------------------
+* The reference run (force=1) starts every loop near its operating point at any corner: the
+* multiplier, the VTAIL and VCMI generators with the follower's inner node, the other lines,
+* the output common mode and the CMFB net. Every other run starts with the supply at 0 V,
+* where force=0 sets these nodes to the 0 V that they take anyway.
+.ic v(xdut.xbias.vgn)={force*0.4}      v(xdut.vbp)={force*(vdd-0.5)}
+.ic v(xdut.vtail)={force*0.38}         v(xdut.vcmi)={force*0.62}
+.ic v(xdut.xbias.xcmi)={force*(vdd-0.5)}
+.ic v(xdut.vcas)={force*0.85}          v(xdut.vbcg)={force*(vdd-0.8)}
+.ic v(xdut.vbn)={force*0.34}           v(xdut.vbnc)={force*0.6}
+.ic v(xdut.vcmo)={force*0.45}          v(xdut.cmfb)={force*0.35}
+.ic v(outp)={force*0.45}               v(outn)={force*0.45}
 
 .control
 set noaskquit
+
+* ---- Windows -----------------------------------------------------------------------------
+let tail_units   = 16       $ pair tail over the multiplier's unit current
+let ratio_low    = 0.8
+let ratio_high   = 1.25
+let tailnode_min = 0.1      $ V, pair's tail node
+let vtail_margin = 0.2      $ V, VTAIL below VDD
+let rail_margin  = 0.05     $ V, every line off both rails
+let ia_min       = 0.5e-6   $ A, multiplier running at all
+let cm_window    = 0.15     $ V, output common mode against VCMO
+let current_tol  = 0.1      $ 90 % to 110 % of the reference
+let line_window  = 0.03     $ V, bias line against the reference
+let startup_max  = 0.01     $ start-up current over the multiplier's
+let settle       = 5u
+let hold         = 10u      $ reference run
+
 let failures = 0
 let ramps = 0
-let iref = -1
-let vhalf = 0
-let ref_vtail = 0
-let ref_vcmi = 0
-let ref_vcas = 0
-let ref_vbp = 0
-let ref_vbcg = 0
-let ref_vbn = 0
-let ref_vbnc = 0
-let ref_vcmo = 0
-let ramp = 0
-let tcheck = 0
-let tline = 0
-let tstop = 0
-let tmax = 0
-let tend = 0
-let ibias = 0
-let ibias_ua = 0
-let isu_pct = 0
-let biasok_us = 0
-let lineerr = 0
-let worst_mv = 0
+let have_ref = 0
 
-* ------------------------------------------------------------------------------
-* Reference: operating point with the supply up
-* ------------------------------------------------------------------------------
-* The nodesets start the multiplier at its operating values, so the reference
-* does not depend on the start-up circuit.
-alterparam vdd0=1
-alterparam pdhigh=0
-reset
-op
-let iref = v(xbias.src_b)/(v(nrb)/1u)
-let vhalf = v(VDD)/2
-let ref_vtail = v(VTAIL)
-let ref_vcmi = v(VCMI)
-let ref_vcas = v(VCAS)
-let ref_vbp = v(VBP)
-let ref_vbcg = v(VBCG)
-let ref_vbn = v(VBN)
-let ref_vbnc = v(VBNC)
-let ref_vcmo = v(VCMO)
-let iref_ua = iref*1e6
-let isupply_ua = -i(VDD)*1e6
-echo "ibias_ref_ua = $&iref_ua"
-echo "isupply_ua = $&isupply_ua"
-echo "vtail_v = $&ref_vtail"
-echo "vcmi_v = $&ref_vcmi"
-echo "vcas_v = $&ref_vcas"
-echo "vbp_v = $&ref_vbp"
-echo "vbcg_v = $&ref_vbcg"
-echo "vbn_v = $&ref_vbn"
-echo "vbnc_v = $&ref_vbnc"
-echo "vcmo_v = $&ref_vcmo"
-if iref le 0
-  echo "reference operating point missing"
-  let failures = failures + 5
-end
+* A reset drops the save list, so it is given again after every reset.
+set probes = ( time v(vdd) v(biasok) v(outp) v(outn) v(xdut.xcore.xgm.tail) i(v.xdut.vpair) )
+set lines = ( v(xdut.vtail) v(xdut.vcas) v(xdut.vcmi) v(xdut.vbp) v(xdut.vbcg) v(xdut.vbn) v(xdut.vbnc) v(xdut.vcmo) )
+set devices = ( @n.xdut.xbias.xmb.nsg13_lv_nmos[ids] @n.xdut.xbias.xms.nsg13_lv_pmos[ids] )
 
-* ------------------------------------------------------------------------------
-* Supply ramps with PD low
-* ------------------------------------------------------------------------------
-foreach label 1n 1u 100u 10m
-  alterparam vdd0=0
-  alterparam pdhigh=0
-  alterparam tr=$label
+* ---- Runs ---------------------------------------------------------------------------------
+* Case -1 is the reference, held from the intended state with the supply up and PD low.
+* Cases 1n to 10m are supply ramps with PD low, and case 0 is a PD release after a 100 ns
+* supply ramp with PD high. The time step follows the ramp, so the 10 ms ramp takes about
+* 500 steps before its end.
+foreach case -1 1n 1u 100u 10m 0
+  let case = $case
+  if case gt 0 and release_only gt 0
+    continue
+  end
+  if case lt 0
+    set label = reference
+    alterparam vstart=1
+    alterparam pdstart=0
+    alterparam force=1
+    alterparam tramp=1n
+    let tstop = hold
+    let tmax = 10n
+  end
+  if case gt 0
+    set label = ramp$case
+    alterparam vstart=0
+    alterparam pdstart=0
+    alterparam force=0
+    alterparam tramp=$case
+    let tstop = case + settle
+    let tmax = max(case/500, 20n)
+  end
+  if case eq 0
+    set label = release
+    alterparam vstart=0
+    alterparam pdstart=1
+    alterparam force=0
+    alterparam tramp=100n
+    let tstop = 1u + 1n + settle
+    let tmax = 10n
+  end
+  set tag = _$label
   reset
-  let ramp = $label
-  let tcheck = ramp + 5u
-  let tstop = ramp + 5.5u
-  let tmax = ramp/200
-  if tmax < 20n
-    let tmax = 20n
-  end
+  save $probes $lines $devices
   tran $&tmax $&tstop 0 $&tmax
-  let tend = time[length(time)-1]
-  if tend ge tstop*0.999
-    let ramps = ramps + 1
+
+  * end values, taken in the run's own plot
+  set run = $curplot
+  let last      = length(time) - 1
+  let t_now     = time[last]
+  let ia_all    = @n.xdut.xbias.xmb.nsg13_lv_nmos[ids]
+  let isu_all   = @n.xdut.xbias.xms.nsg13_lv_pmos[ids]
+  let ia_now    = abs(ia_all[last])
+  let isu_now   = abs(isu_all[last])
+  let ipair_now = i(v.xdut.vpair)[last]
+  let ok_now    = v(biasok)[last]
+  let vdd_now   = v(vdd)[last]
+  let tail_now  = v(xdut.xcore.xgm.tail)[last]
+  let cm_now    = (v(outp)[last] + v(outn)[last])/2
+  foreach line vtail vcas vcmi vbp vbcg vbn vbnc vcmo
+    let fin_$line = v(xdut.$line)[last]
   end
-  meas tran vrb find v(xbias.src_b) at=$&tcheck
-  meas tran vrr find v(nrb) at=$&tcheck
-  meas tran vst find v(xbias.su_top) at=$&tcheck
-  meas tran vsb find v(xbias.su_bot) at=$&tcheck
-  meas tran vsr find v(nrsu) at=$&tcheck
-  if length(vrb) > 0 and length(vrr) > 0 and length(vst) > 0 and length(vsb) > 0 and length(vsr) > 0 and tend ge tstop*0.999
-    let ibias = vrb/(vrr/1u)
-    let ibias_ua = ibias*1e6
-    let isu_pct = 100*((vst-vsb)/(vsr/1u))/ibias
-    echo "ibias_ua_ramp$label = $&ibias_ua"
-    echo "isu_pct_ramp$label = $&isu_pct"
-    if ibias lt 0.9*iref or ibias gt 1.1*iref or abs(isu_pct) gt 1
+  setplot const
+  let t_now = {$run}.t_now
+  let ran = t_now ge 0.999*tstop
+
+  if ran eq 0
+    echo "fail: $label stopped at $&t_now s"
+    let failures = failures + 1
+  end
+
+  * ---- Reference against its own windows ----
+  if ran ne 0 and case lt 0
+    let supply    = {$run}.vdd_now
+    let ref_ia    = {$run}.ia_now
+    let ref_isu   = {$run}.isu_now
+    let ref_ipair = {$run}.ipair_now
+    let ref_tail  = {$run}.tail_now
+    let ref_cm    = {$run}.cm_now
+    let ref_ok    = {$run}.ok_now
+    foreach line vtail vcas vcmi vbp vbcg vbn vbnc vcmo
+      let ref_$line = {$run}.fin_$line
+    end
+    let ref_ia_ua    = 1e6*ref_ia
+    let ref_ipair_ua = 1e6*ref_ipair
+    let ref_ratio    = ref_ipair/(tail_units*max(ref_ia, 1e-12))
+    let ref_isu_pct  = 100*ref_isu/max(ref_ia, 1e-12)
+    let ref_cm_mv    = 1e3*(ref_cm - ref_vcmo)
+    echo "ref_ia_ua = $&ref_ia_ua"
+    echo "ref_ipair_ua = $&ref_ipair_ua"
+    echo "ref_tail_ratio = $&ref_ratio"
+    echo "ref_tailnode_v = $&ref_tail"
+    echo "ref_isu_pct = $&ref_isu_pct"
+    echo "ref_cm_mv = $&ref_cm_mv"
+    foreach line vtail vcas vcmi vbp vbcg vbn vbnc vcmo
+      let value = ref_$line
+      echo "ref_$line = $&value"
+    end
+
+    if ref_ia lt ia_min
+      echo "fail: reference multiplier current $&ref_ia_ua uA"
       let failures = failures + 1
     end
-  else
-    echo "ramp $label: run or measure missing"
-    let failures = failures + 1
+    if ref_ratio lt ratio_low or ref_ratio gt ratio_high
+      echo "fail: reference pair current $&ref_ipair_ua uA is $&ref_ratio of $&tail_units multiplier units"
+      let failures = failures + 1
+    end
+    if ref_tail lt tailnode_min
+      echo "fail: reference pair tail node at $&ref_tail V"
+      let failures = failures + 1
+    end
+    if ref_vtail gt supply - vtail_margin
+      echo "fail: reference VTAIL at $&ref_vtail V"
+      let failures = failures + 1
+    end
+    foreach line vtail vcas vcmi vbp vbcg vbn vbnc vcmo
+      let value = ref_$line
+      if value lt rail_margin or value gt supply - rail_margin
+        echo "fail: reference $line at a rail, $&value V"
+        let failures = failures + 1
+      end
+    end
+    if abs(ref_cm - ref_vcmo) gt cm_window
+      echo "fail: reference output common mode $&ref_cm_mv mV off VCMO"
+      let failures = failures + 1
+    end
+    if ref_ok lt supply/2
+      echo "fail: reference BIASOK low"
+      let failures = failures + 1
+    end
+    if ref_isu gt startup_max*ref_ia
+      echo "fail: reference start-up device at $&ref_isu_pct % of the multiplier current"
+      let failures = failures + 1
+    end
+    let have_ref = 1
   end
-end
 
-* ------------------------------------------------------------------------------
-* PD release with the supply up
-* ------------------------------------------------------------------------------
-alterparam vdd0=1
-alterparam pdhigh=1
-alterparam tr=1n
-reset
-let tfall = 0.5u
-let tcheck = tfall + 1n + 5u
-let tline = tfall + 1n + 1u
-let tstop = tfall + 1n + 5.5u
-tran 2n $&tstop 0 5n
-let tend = time[length(time)-1]
-meas tran vrb find v(xbias.src_b) at=$&tcheck
-meas tran vrr find v(nrb) at=$&tcheck
-meas tran vst find v(xbias.su_top) at=$&tcheck
-  meas tran vsb find v(xbias.su_bot) at=$&tcheck
-meas tran vsr find v(nrsu) at=$&tcheck
-meas tran tpd when v(PD)=$&vhalf fall=1
-meas tran tok when v(BIASOK)=$&vhalf rise=1
-if length(vrb) > 0 and length(vrr) > 0 and length(vst) > 0 and length(vsb) > 0 and length(vsr) > 0 and tend ge tstop*0.999
-  let ibias = vrb/(vrr/1u)
-  let ibias_ua = ibias*1e6
-  let isu_pct = 100*((vst-vsb)/(vsr/1u))/ibias
-  echo "ibias_ua_release = $&ibias_ua"
-  echo "isu_pct_release = $&isu_pct"
-  if ibias lt 0.9*iref or ibias gt 1.1*iref or abs(isu_pct) gt 1
-    let failures = failures + 1
+  * ---- Ramp or release against the reference ----
+  if ran ne 0 and case ge 0
+    if case gt 0
+      let ramps = ramps + 1
+    end
+    let ia       = {$run}.ia_now
+    let isu      = {$run}.isu_now
+    let ipair    = {$run}.ipair_now
+    let ok       = {$run}.ok_now
+    let vdd_end  = {$run}.vdd_now
+    let ia_ua    = 1e6*ia
+    let ipair_ua = 1e6*ipair
+    let isu_pct  = 100*isu/max(ia, 1e-12)
+    echo "ia_ua$tag = $&ia_ua"
+    echo "ipair_ua$tag = $&ipair_ua"
+    echo "isu_pct$tag = $&isu_pct"
+    if have_ref eq 0
+      echo "fail: $label has no reference"
+      let failures = failures + 1
+    end
+    if have_ref ne 0 and abs(ia - ref_ia) gt current_tol*ref_ia
+      echo "fail: $label multiplier current $&ia_ua uA, reference $&ref_ia_ua uA"
+      let failures = failures + 1
+    end
+    if have_ref ne 0 and abs(ipair - ref_ipair) gt current_tol*ref_ipair
+      echo "fail: $label pair current $&ipair_ua uA, reference $&ref_ipair_ua uA"
+      let failures = failures + 1
+    end
+    if isu gt startup_max*ia
+      echo "fail: $label start-up device at $&isu_pct % of the multiplier current"
+      let failures = failures + 1
+    end
+    if ok lt vdd_end/2
+      echo "fail: $label BIASOK low at the end"
+      let failures = failures + 1
+    end
+    foreach line vtail vcas vcmi vbp vbcg vbn vbnc vcmo
+      if have_ref ne 0
+        let error_mv = 1e3*({$run}.fin_$line - ref_$line)
+        echo "error_mv_$line$tag = $&error_mv"
+        if abs(error_mv) gt 1e3*line_window
+          echo "fail: $label $line off its reference by $&error_mv mV"
+          let failures = failures + 1
+        end
+      end
+    end
   end
-else
-  echo "release: run or measure missing"
-  let failures = failures + 1
-end
-if length(tpd) > 0 and length(tok) > 0
-  let biasok_us = (tok - tpd)*1e6
-  echo "biasok_us = $&biasok_us"
-else
-  echo "release: BIASOK never rose"
-  let failures = failures + 1
-end
-
-* bias lines 1 us after PD falls, against the reference
-foreach line vtail vcmi vcas vbp vbcg vbn vbnc vcmo
-  meas tran vline find v($line) at=$&tline
-  if length(vline) > 0
-    let lineerr = 1e3*abs(vline - ref_$line)
-  else
-    let lineerr = 1e3
-  end
-  echo "settle_mv_$line = $&lineerr"
-  if lineerr gt worst_mv
-    let worst_mv = lineerr
-  end
-end
-meas tran vline find v(gp) at=$&tline
-if length(vline) > 0
-  let lineerr = 1e3*abs(vline - ref_vcmi)
-else
-  let lineerr = 1e3
-end
-echo "settle_mv_gate = $&lineerr"
-echo "settle_mv_worst = $&worst_mv"
-
-* power-down supply current of the block
-meas tran ipd avg i(VDD) from=0.2u to=0.45u
-if length(ipd) > 0
-  let ipd_na = -ipd*1e9
-  echo "pd_current_na = $&ipd_na"
+  destroy $run
 end
 
 echo "start_failures = $&failures"

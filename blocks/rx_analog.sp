@@ -2,6 +2,11 @@
 * rx_analog.sp   Receiver signal path with its bias
 * ------------------------------------------------------------------------------------------
 
+* The blocks below the core; a sign-off configuration that lists them supplies its own copies.
+.include cg_stage.sp
+.include load_cmfb.sp
+.include bias.sp
+
 .subckt rx_analog RFP RFN LOP LON OUTP OUTN RST PD BIASOK VDD VSS
 
 Xcore    RFP RFN VCMI VCMI LOP LON IFP IFN VCAS VTAIL VBP VDD VSS          rx_core

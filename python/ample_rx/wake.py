@@ -11,6 +11,10 @@ from ample_rx.gain import conversion_gain
 from ample_rx.tones import fit_tones
 from ample_rx.traces import differential
 
+# A receiver whose IF amplitude is below its RF amplitude, 18 dB under the gain limit, has no
+# output whose wake-up can be timed, so the wake figures are refused below this gain.
+GAIN_FLOOR_DB = 0.0
+
 
 @dataclass
 class Wake:
@@ -64,6 +68,13 @@ def wake_up(record, vdd, pd, ready, rf, out, rf_freq, if_freq, settle):
             f"settled window of {settle * 1e6:g} us starts before {ready} "
             f"rises at {awake * 1e6:.4f} us; record too short")
 
+    # settled receiver
+    gain = conversion_gain(record, rf, out, rf_freq, if_freq, end - settle, end)
+    if not gain > GAIN_FLOOR_DB:
+        raise MeasureError(
+            f"settled conversion gain is {gain:.2f} dB, not above {GAIN_FLOOR_DB:g} dB; "
+            "the receiver is dead, so its wake-up cannot be timed")
+
     # IF amplitude at ready against settled
     frequencies = (if_freq, rf_freq)
     output = differential(record, out)
@@ -72,6 +83,4 @@ def wake_up(record, vdd, pd, ready, rf, out, rf_freq, if_freq, settle):
     if not (first > 0 and last > 0):
         raise MeasureError("no IF tone at the output")
     error = abs(20 * np.log10(first / last))
-
-    gain = conversion_gain(record, rf, out, rf_freq, if_freq, end - settle, end)
     return Wake((awake - released) * 1e6, float(error), gain)

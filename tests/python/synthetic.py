@@ -117,11 +117,13 @@ def ramp(time, start, low, high):
     return low + (high - low) * np.clip((time - start) / RAMP, 0.0, 1.0)
 
 
-def wake_record(path, stop, pd, ready):
+def wake_record(path, stop, pd, ready, early=30e-3, settled=20e-3, feedthrough=0.0):
+    """Wake-up record with an RF tone of 10 mV and an IF tone that steps at 2.5 us."""
     time = uneven_time(stop, STEP)
     rf = cosine(time, RF_FREQ, 10e-3)
-    envelope = np.where(time < 2.5e-6, 30e-3, 20e-3)
-    out = envelope * np.cos(2 * np.pi * IF_FREQ * time + 0.4)
+    envelope = np.where(time < 2.5e-6, early, settled)
+    out = (envelope * np.cos(2 * np.pi * IF_FREQ * time + 0.4)
+           + cosine(time, LO_FREQ, feedthrough))
     rfp, rfn = differential_pair(0.6, rf)
     ifp, ifn = differential_pair(0.9, out)
     vectors = dict(zip(MIXER, (rfp, rfn, ifp, ifn)))

@@ -57,3 +57,46 @@ def test_record_too_short(tmp_path):
     path = wake_record(tmp_path / "short.txt", 2.2e-6, pd_falls, ready_rises)
     with pytest.raises(MeasureError, match="too short"):
         measure(path)
+
+
+# ---- Dead receiver -----------------------------------------------------------------------
+
+DEAD_IF = 10e-3 * 10 ** (-57.5 / 20)     # -57.5 dB of gain on the 10 mV RF tone
+
+
+def test_dead_receiver_fails(tmp_path):
+    path = wake_record(tmp_path / "dead.txt", 4e-6, pd_falls, ready_rises,
+                       early=DEAD_IF, settled=DEAD_IF, feedthrough=3e-3)
+    with pytest.raises(MeasureError, match="dead"):
+        measure(path)
+
+
+def test_dead_receiver_under_feedthrough_fails(tmp_path):
+    path = wake_record(tmp_path / "buried.txt", 4e-6, pd_falls, ready_rises,
+                       early=DEAD_IF, settled=DEAD_IF, feedthrough=50e-3)
+    with pytest.raises(MeasureError, match="IF missing"):
+        measure(path)
+
+
+@pytest.mark.parametrize("gain_db", [1.0, -1.0])
+def test_gain_floor(tmp_path, gain_db):
+    settled = 10e-3 * 10 ** (gain_db / 20)
+    path = wake_record(tmp_path / "floor.txt", 4e-6, pd_falls, ready_rises,
+                       early=settled, settled=settled, feedthrough=3e-3)
+    if gain_db > 0:
+        wake = measure(path)
+        assert wake.settled_gain_db == pytest.approx(gain_db, abs=0.02)
+        assert wake.tone_error_db == pytest.approx(0.0, abs=0.02)
+        assert wake.wake_us == pytest.approx(1.3, abs=1e-4)
+    else:
+        with pytest.raises(MeasureError, match="not above 0 dB"):
+            measure(path)
+
+
+def test_garbled_record_fails(tmp_path):
+    path = wake_record(tmp_path / "garbled.txt", 4e-6, pd_falls, ready_rises)
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].split()[0] + " 0.6 x"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        measure(path)

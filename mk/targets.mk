@@ -1,0 +1,18 @@
+# ============================================================================
+# targets.mk   Two-tone, operating-margin and crossing runs outside CI
+# ============================================================================
+
+TARGET_JOBS ?= 2
+
+.PHONY: two_tone margins crossings
+
+# Each target writes its own scratch configuration (signoff/scratch_*.toml), which the
+# sign-off loop leaves out, and exits non-zero when any run fails.
+two_tone: setup
+	$(PYTHON) tools/two_tone.py --jobs $(TARGET_JOBS)
+
+margins: setup
+	$(PYTHON) tools/two_tone.py --margins --jobs $(TARGET_JOBS)
+
+crossings: setup
+	$(PYTHON) tools/crossings.py --jobs $(TARGET_JOBS)
