@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/scratch_%,$(wildcard signoff/*.toml))
 
-.PHONY: all setup build main bench test signoff check pending plots clean
+.PHONY: all setup build main bench test signoff check pending plots tables clean
 
 all: build
 
@@ -49,6 +49,9 @@ check: setup build test signoff pending
 # ---- Datasheet plots, from the last sign-off run --------------------------------------------
 plots:
 	$(PYTHON) doc/plots.py build/signoff/ample_rx doc/images
+
+tables:
+	$(PYTHON) doc/tables.py build/signoff/ample_rx doc/performance.rst
 
 clean:
 	rm -rf build

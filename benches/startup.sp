@@ -76,6 +76,8 @@ let tailnode_min = 0.1      $ V, pair's tail node
 let vtail_margin = 0.2      $ V, VTAIL below VDD
 let rail_margin  = 0.05     $ V, every line off both rails
 let ia_min       = 0.5e-6   $ A, multiplier running at all
+let gmrb_min     = 0.9      $ unit gm . RB, between 1 (strong) and ln 4 (weak inversion) at K = 4
+let gmrb_max     = 1.6
 let cm_window    = 0.15     $ V, output common mode against VCMO
 let current_tol  = 0.1      $ 90 % to 110 % of the reference
 let line_window  = 0.03     $ V, bias line against the reference
@@ -87,16 +89,20 @@ let failures = 0
 let ramps = 0
 let have_ref = 0
 
+* signoff renames the extracted core's inner nets (xgm.tail becomes xgm_tail) only where the
+* path starts at the core's own instance, so the tail node's path is kept in two parts.
+set tailnode = xcore.xgm.tail
+
 * A reset drops the save list, so it is given again after every reset.
-set probes = ( time v(vdd) v(biasok) v(outp) v(outn) v(xdut.xcore.xgm.tail) i(v.xdut.vpair) )
+set probes = ( time v(vdd) v(biasok) v(outp) v(outn) v(xdut.$tailnode) i(v.xdut.vpair) )
 set lines = ( v(xdut.vtail) v(xdut.vcas) v(xdut.vcmi) v(xdut.vbp) v(xdut.vbcg) v(xdut.vbn) v(xdut.vbnc) v(xdut.vcmo) )
-set devices = ( @n.xdut.xbias.xmb.nsg13_lv_nmos[ids] @n.xdut.xbias.xms.nsg13_lv_pmos[ids] )
+set devices = ( @n.xdut.xbias.xmb.nsg13_lv_nmos[ids] @n.xdut.xbias.xms.nsg13_lv_pmos[ids] @n.xdut.xbias.xma.nsg13_lv_nmos[gm] v(xdut.xbias.src_b) )
 
 * ---- Runs ---------------------------------------------------------------------------------
 * Case -1 is the reference, held from the intended state with the supply up and PD low.
 * Cases 1n to 10m are supply ramps with PD low, and case 0 is a PD release after a 100 ns
-* supply ramp with PD high. The time step follows the ramp, so the 10 ms ramp takes about
-* 500 steps before its end.
+* supply ramp with PD high. The time step follows the ramp, at most a 5000th of it: with a
+* 500th, ngspice stopped on a time step too small during the 10 ms ramp at ss, bcs, -20 C.
 foreach case -1 1n 1u 100u 10m 0
   let case = $case
   if case gt 0 and release_only gt 0
@@ -118,7 +124,7 @@ foreach case -1 1n 1u 100u 10m 0
     alterparam force=0
     alterparam tramp=$case
     let tstop = case + settle
-    let tmax = max(case/500, 20n)
+    let tmax = max(case/5000, 20n)
   end
   if case eq 0
     set label = release
@@ -142,10 +148,12 @@ foreach case -1 1n 1u 100u 10m 0
   let isu_all   = @n.xdut.xbias.xms.nsg13_lv_pmos[ids]
   let ia_now    = abs(ia_all[last])
   let isu_now   = abs(isu_all[last])
+  let gma_all   = @n.xdut.xbias.xma.nsg13_lv_nmos[gm]
+  let gmrb_now  = gma_all[last]*v(xdut.xbias.src_b)[last]/max(ia_now, 1e-12)
   let ipair_now = i(v.xdut.vpair)[last]
   let ok_now    = v(biasok)[last]
   let vdd_now   = v(vdd)[last]
-  let tail_now  = v(xdut.xcore.xgm.tail)[last]
+  let tail_now  = v(xdut.$tailnode)[last]
   let cm_now    = (v(outp)[last] + v(outn)[last])/2
   foreach line vtail vcas vcmi vbp vbcg vbn vbnc vcmo
     let fin_$line = v(xdut.$line)[last]
@@ -164,6 +172,7 @@ foreach case -1 1n 1u 100u 10m 0
     let supply    = {$run}.vdd_now
     let ref_ia    = {$run}.ia_now
     let ref_isu   = {$run}.isu_now
+    let ref_gmrb  = {$run}.gmrb_now
     let ref_ipair = {$run}.ipair_now
     let ref_tail  = {$run}.tail_now
     let ref_cm    = {$run}.cm_now
@@ -181,6 +190,7 @@ foreach case -1 1n 1u 100u 10m 0
     echo "ref_tail_ratio = $&ref_ratio"
     echo "ref_tailnode_v = $&ref_tail"
     echo "ref_isu_pct = $&ref_isu_pct"
+    echo "ref_gm_rb = $&ref_gmrb"
     echo "ref_cm_mv = $&ref_cm_mv"
     foreach line vtail vcas vcmi vbp vbcg vbn vbnc vcmo
       let value = ref_$line
@@ -189,6 +199,10 @@ foreach case -1 1n 1u 100u 10m 0
 
     if ref_ia lt ia_min
       echo "fail: reference multiplier current $&ref_ia_ua uA"
+      let failures = failures + 1
+    end
+    if ref_gmrb lt gmrb_min or ref_gmrb gt gmrb_max
+      echo "fail: reference unit gm . RB is $&ref_gmrb"
       let failures = failures + 1
     end
     if ref_ratio lt ratio_low or ref_ratio gt ratio_high

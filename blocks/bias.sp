@@ -122,23 +122,23 @@ XMFS  VCMI  VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ 1.1 uA output s
 XSW5  p5    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
 XMP5  g5    VBP   p5    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
 XMD5  g5    g5    s     VSS sg13_lv_nmos w=2.25u l=8u          $ fixed-sink diode, half finger
-XMT5 s g5 VSS VSS sg13_lv_nmos w=1.3u l=8u                     $ triode, carries IA
+XMT5  s     g5    VSS   VSS sg13_lv_nmos w=3u    l=8u          $ triode, carries 3.25 IA; W sets the sinks' margin
 
-XSWD  pbnc  PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
-XMPD  VBNC  VBP   pbnc  VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
-XMD VBNC VBNC s VSS sg13_lv_nmos w=0.43u l=0.5u                $ sink-cascode diode, quarter unit
+XSWD  pbnc  PD    VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u       $ PD switch, 2.25 uA
+XMPD  VBNC  VBP   pbnc  VDD sg13_lv_pmos w=1.85u l=1u          $ one folding-source finger
+XMD   VBNC  VBNC  s     VSS sg13_lv_nmos w=1.72u l=0.5u        $ sink-cascode diode, one unit; area sets VBNC's mismatch
 
-XSWO  pcmo  PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
-XMPO  g7    VBP   pcmo  VDD sg13_lv_pmos w=0.92u l=1u          $ half folding-source finger
-XMD7 g7 g7 VCMO VSS sg13_lv_nmos w=0.86u l=0.5u                $ sink-cascode diode, half unit
-XMT7  VCMO  g7    s7a   VSS sg13_lv_nmos w=0.15u l=0.5u        $ triode, three in series
-XMT7B s7a   g7    s7b   VSS sg13_lv_nmos w=0.15u l=0.5u        $ triode
-XMT7C s7b   g7    s     VSS sg13_lv_nmos w=0.15u l=0.5u        $ triode
+XSWO  pcmo  PD    VDD   VDD sg13_lv_pmos w=9u    l=0.13u       $ PD switch, 4.5 uA
+XMPO  g7    VBP   pcmo  VDD sg13_lv_pmos w=3.7u  l=1u   ng=2   $ two folding-source fingers
+XMD7  g7    g7    VCMO  VSS sg13_lv_nmos w=3.44u l=0.5u        $ sink-cascode diode, two units; area sets VCMO's mismatch
+XMT7  VCMO  g7    s7a   VSS sg13_lv_nmos w=1u    l=0.5u        $ triode, three in series; W sets the cascodes' margin
+XMT7B s7a   g7    s7b   VSS sg13_lv_nmos w=1u    l=0.5u        $ triode
+XMT7C s7b   g7    s     VSS sg13_lv_nmos w=1u    l=0.5u        $ triode
 
 * VBN: one fixed-sink finger under a sink-cascode unit gated by VBNC
 XSWN  pbn   PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
 XMPN  VBN   VBP   pbn   VDD sg13_lv_pmos w=0.92u l=1u          $ half folding-source finger
-XMNC VBN VBNC snk VSS sg13_lv_nmos w=0.86u l=0.5u              $ sink-cascode, half unit
+XMNC  VBN   VBNC  snk   VSS sg13_lv_nmos w=0.86u l=0.5u        $ sink-cascode, half unit
 XMN   snk   VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ one fixed-sink finger, 1.1 uA
 
 * ------------------------------------------------------------------------------
@@ -151,7 +151,7 @@ XMT9B f9    g9    VDD   VDD sg13_lv_pmos w=0.28u l=1u          $ triode, second 
 XMD9  g9    g9    f     VDD sg13_lv_pmos w=0.46u l=1u          $ folding-source diode, quarter finger
 XSW9  g9    PDB   d9    VSS sg13_lv_nmos w=0.5u  l=0.13u       $ PD switch
 XMS9  d9    VBN   VSS   VSS sg13_lv_nmos w=2.25u l=8u          $ 0.56 uA, half fixed-sink finger
-XMG VBCG VBCG f VDD sg13_lv_pmos w=1.29u l=0.25u               $ common-gate diode, quarter unit
+XMG   VBCG  VBCG  f     VDD sg13_lv_pmos w=1.29u l=0.25u       $ common-gate diode, quarter unit
 XSWG  VBCG  PDB   dcg   VSS sg13_lv_nmos w=0.5u  l=0.13u       $ PD switch
 XMGN  dcg   VBN   VSS   VSS sg13_lv_nmos w=2.25u l=8u          $ 0.56 uA, half fixed-sink finger
 

@@ -5,21 +5,22 @@
 .subckt load_cmfb OUTP OUTN CMA CMG VBN VBNC VCMO VBP RST PD VDD VSS
 
 * Gain resistors, centre tap senses the common mode
-XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=60u    $ 85 kohm, half of RL
-XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=60u    $ 85 kohm
+XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=70u    $ 100 kohm, half of RL
+XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=70u    $ 100 kohm
 
 * Sink cascodes
-XM17 OUTP VBNC SP VSS sg13_lv_nmos w=12u l=0.5u ng=6           $ 15.75 uA, low saturation voltage for swing
-XM18 OUTN VBNC SN VSS sg13_lv_nmos w=12u l=0.5u ng=6          
+XM17     OUTP  VBNC  SP    VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=6   $ 15.75 uA, low saturation voltage for swing
+XM18     OUTN  VBNC  SN    VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=6
 
-* Fixed sinks. They set the output offset, so the area is large (360 um2).
-XM19     SP    VBN   VSS   VSS  sg13_lv_nmos  w=45u   l=8u    ng=10  $ 11.25 uA, ten fingers of the bias unit
-XM20     SN    VBN   VSS   VSS  sg13_lv_nmos  w=45u   l=8u    ng=10
+* Fixed sinks, six fingers of VBN's unit, so that the controlled sinks carry half the
+* current and the loop keeps its range against the folding sources' mismatch.
+XM19     SP    VBN   VSS   VSS  sg13_lv_nmos  w=27u   l=8u    ng=6   $ 6.75 uA
+XM20     SN    VBN   VSS   VSS  sg13_lv_nmos  w=27u   l=8u    ng=6
 
-* Controlled sinks, 0.5 uA to 5 uA a side over the corners. The amplifier gives the loop its
-* DC gain, so these stay small, which keeps their offset and the CMG node's capacitance low.
-XM21     SP    CMG   VSS   VSS  sg13_lv_nmos  w=2u   l=2u
-XM22     SN    CMG   VSS   VSS  sg13_lv_nmos  w=2u   l=2u
+* Controlled sinks, about 7 uA a side at typical. Their area keeps their share of the
+* output offset small.
+XM21     SP    CMG   VSS   VSS  sg13_lv_nmos  w=16u  l=4u    ng=4
+XM22     SN    CMG   VSS   VSS  sg13_lv_nmos  w=16u  l=4u    ng=4
 
 * Common-mode amplifier. VCMO reaches 0.55 V at 1.08 V and 85 C, so the input pair is PMOS
 * with its body on its source and a long, narrow tail that needs under 0.1 V. Its high-impedance
@@ -35,7 +36,7 @@ XCCP     OUTP  CMG   cap_cmim  w=14u  l=14u        $ 200 fF, pole splitting
 XCCN     OUTN  CMG   cap_cmim  w=14u  l=14u
 
 * Reset switch and power-down pull-downs
-XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 170 kohm
+XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 200 kohm
 XM31     OUTP  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
 XM32     OUTN  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
 XM33     CMA   PD    VSS   VSS  sg13_lv_nmos  w=0.3u l=0.13u

@@ -9,7 +9,7 @@ AMPLE-RX is an inductorless 400 MHz receive front end on IHP SG13G2 for intra-bo
 RF pins drive an NMOS differential pair through on-chip MIM capacitors. The pair's current is
 folded by PMOS current sources into a PMOS switching quad, which commutates it at the LO
 frequency, and a PMOS common-gate stage passes the 2 MHz baseband current into two rhigh
-resistors across the outputs (RL, 170 kohm differential). Wide-swing NMOS sinks carry the DC
+resistors across the outputs (RL, 200 kohm differential). Wide-swing NMOS sinks carry the DC
 current, and a common-mode loop senses the resistors' centre tap against VCMO and trims a
 controlled part of the sinks.
 
@@ -63,8 +63,9 @@ The macro (ample_rx) has the following pins.
 =========
 
 The blocks are hand-written SPICE subcircuits in blocks/. The table gives their main devices
-and their operating points at typical, from an ngspice operating point of rx_analog with the LO
-static (schematic).
+and their operating points at typical, from the operating point of rx_analog with the LO
+static that ``tools/two_tone.py --margins --with-core --corners tt`` prints (schematic core,
+on the circuit of the revision that carries this table).
 
 .. list-table::
    :header-rows: 1
@@ -75,134 +76,60 @@ static (schematic).
    * - gm_stage
      - cap_cmim 36 x 36 um coupling, 40 kohm rhigh gate resistors, pair 8 um / 0.25 um
        (8 fingers), cascodes 4 um / 0.25 um, tail 20 um / 1 um (16 fingers)
-     - 18.4 uA a side, gm 343 uS, tail node 0.22 V
+     - 18.3 uA a side, gm 343 uS, tail 36.7 uA
    * - fold_mixer
      - folding sources 27.75 um / 1 um (15 fingers), quad 6 um / 0.13 um
-     - 33 uA a source, FP/FN at 0.90 V
+     - 32.6 uA a source
    * - cg_stage
-     - PMOS 24 um / 0.25 um
-     - 15 uA a side, gm 301 uS
+     - PMOS 36 um / 0.25 um (6 fingers)
+     - 14.3 uA a side, gm 327 uS
    * - load_cmfb
-     - RL 2 x 85 kohm rhigh, sink cascodes 8 um / 0.5 um, fixed sinks 22.5 um / 8 um
-       (5 fingers), controlled sinks 2 x 3 um / 4 um a side, CMFB pair with 100 kohm
-       degeneration between split tails, reset switch, PD pull-downs
-     - fixed sinks 11.2 uA, controlled sinks 3.7 uA a side
+     - RL 2 x 100 kohm rhigh, sink cascodes 12 um / 0.5 um, fixed sinks 27 um / 8 um
+       (6 fingers), controlled sinks 16 um / 4 um, PMOS-input CM amplifier on a 4 um long
+       tail, 200 fF Miller capacitors from each output to the sinks' gate, reset switch, PD
+       pull-downs
+     - fixed sinks 7.3 uA, controlled sinks 7.0 uA a side, amplifier tail 0.12 uA
    * - bias
-     - beta multiplier (unit 1 um / 0.25 um, K = 4, RB 20 um of rhigh, 29.9 kohm), start-up
-       with a 20 kohm sense resistor, BIASOK detector, series PD switches, replicas for
-       VTAIL, VCMI (with a follower), VCAS, VBCG, VBN, VBNC and VCMO
-     - unit current 2.23 uA, bias supply current 16.9 uA
+     - beta multiplier (unit 1 um / 0.25 um, K = 4, RB 20 um of rhigh), start-up, BIASOK
+       detector, series PD switches, self-cascode replicas for VTAIL, VCMI (with a
+       follower), VCAS, VBCG, VBN, VBNC and VCMO
+     - unit current 2.28 uA
 
 4. Performance
 ==============
 
-The table gives every row of the specification at each corner where it is judged. All
-values come from the sign-off run of this revision (``signoff run signoff/ample_rx.toml``, run
-by .ci/run) on the schematic netlists, with estimated wire loads; the core is not drawn yet.
-The corners are tt (1.20 V, 25 C), slow (ss, rhigh and MIM wcs, 1.08 V, -20 C) and fast (ff,
-rhigh and MIM bcs, 1.32 V, 85 C).
+The corners are tt (1.20 V, 25 C), slow (ss, rhigh and MIM wcs, 1.08 V, -20 C), fast (ff,
+rhigh and MIM bcs, 1.32 V, 85 C), slow_hot (ss, rhigh and MIM bcs, 1.08 V, 85 C) and
+fast_cold (ff, rhigh and MIM wcs, 1.08 V, -20 C). Every transistor row simulates rx_core from
+its extracted layout (section 5) and the other blocks from their schematics.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - tt
-     - slow
-     - fast
-     - Source
-   * - Conversion gain (dB)
-     - 18 min
-     - 22.88
-     - 20.97
-     - 23.05
-     - schematic
-   * - Conversion gain, stretch (dB)
-     - 24 min at tt
-     - 22.88 (missed)
-     -
-     -
-     - schematic
-   * - Whole circuit, settled gain after wake-up (dB)
-     - 18 min
-     - 22.86
-     - 20.95
-     - 23.03
-     - schematic
-   * - Output offset sigma, 30 samples (mV)
-     - 15 max
-     - 9.16
-     -
-     -
-     - schematic
-   * - Input noise at 400 MHz, estimate (nV/rtHz)
-     - 30 max
-     - 23.2
-     -
-     -
-     - schematic
-   * - Active power (uW)
-     - 120 max
-     - 110.7
-     -
-     -
-     - schematic
-   * - Power-down current (nA)
-     - 500 max
-     -
-     -
-     - 208
-     - schematic
-   * - Wake-up time (us)
-     - 3 max
-     - 1.75
-     - 1.75
-     - 1.75
-     - schematic
-   * - Wake-up tone error (dB)
-     - 1 max
-     - 0.0001
-     - 0.0001
-     - 0.0001
-     - schematic
-   * - Headroom, lowest supply (V)
-     - 1.08 max
-     -
-     - 1.04
-     - 1.04 (at 1.08 V)
-     - schematic
-   * - CM loop phase margin (deg)
-     - 45 min
-     - 65.6
-     - 72.3
-     - 63.3
-     - schematic
-   * - Start-up failures, 4 ramps and a PD release
-     - 0
-     - 0
-     - 0
-     - 0
-     - schematic
-   * - IIP3 (dBm)
-     - -17 min
-     - not built
-     - not built
-     - not built
-     - model
-   * - Model gain against transistors (dB)
-     - 1 max
-     - not built
-     - not built
-     - not built
-     - model
+.. include:: performance.rst
 
 The sequencer's rows do not depend on an analog corner. Its Icarus testbench and reset test
-report 0 failures and 0 unknown outputs. The stock OpenROAD flow routes it with 0 violations,
-and its worst slacks over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners
-with a 5 % derate are 198.8 ns setup and 0.121 ns hold. The whole of .ci/run on a clean clone took 613 s and 677 s
-in two runs of these circuits on 8 cores, with identical values.
+report 0 failures and 0 unknown outputs, and the stock OpenROAD flow routes it and times it
+over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
-5. Plots
+Three records outside the sign-off cover the corners between the locked ones. The PD-release
+survey (doc/survey.rst, ``make survey``) releases PD at 90 combinations of MOS corner,
+passives, temperature and supply. The crossing runs (doc/crossings.rst, ``make crossings``)
+run each block's shortest bench where the MOS and passive corners cross. The two-tone
+transistor runs (doc/two_tone.rst, ``make two_tone``) give the IIP3 of the transistors at
+every locked corner; the iip3 row itself is judged on the model, which is not built yet.
+
+5. Layout
+=========
+
+rx_core (gm_stage and fold_mixer) is drawn by layout/rx_core.py from the kit's PCells, with
+``make layout``. The coupling capacitors and gate resistors sit under the NMOS rows in a ptap
+ring, and the PMOS rows sit above in an ntap ring in their own NWell. The pair is
+interleaved ABBAABBA with dummies at the row ends, and the quad is mirrored about the axis.
+Metal4 trunks on the axis carry the tail, gate, drain and folding nets between rows.
+signoff/rx_core.toml checks it with the kit's DRC deck and LVS, and runs the gain row on its
+extraction at every corner.
+
+.. image:: images/rx_core_layout.png
+
+6. Plots
 ========
 
 The plots below are drawn by doc/plots.py from the records of the sign-off run named in
@@ -212,7 +139,7 @@ section 4.
 
 .. image:: images/cm_loop.png
 
-6. Verification
+7. Verification
 ===============
 
 Every row is measured by a bench of signoff/ample_rx.toml. The benches are plain ngspice decks
@@ -231,4 +158,5 @@ which switches more flip-flops than the READY-high state, so the logic share is 
 estimate.
 
 The items that are not built yet (the Verilog-A model and its IIP3 and gain-match rows, the
-drawn core, two of the planted faults, the crossing runs) are listed in signoff/pending.
+model's planted fault, the macro supply ramp and the supply qualifier of BIASOK) are listed
+in signoff/pending.

@@ -104,3 +104,81 @@ does not exist yet and stands in ``signoff/pending``.
        model runs will apply the offset between them with RST high and take the current
        through the reset switch.
      - model bench, planned
+
+3. Review of the first cut
+==========================
+
+The first cut met every transistor row at tt, slow and fast on the schematic. It was then run
+outside CI at 90 PD-release combinations, at crossing corners, with two tones and with the
+output common mode printed in the mismatch run, which found the cases below. The lock gained
+the corners slow_hot and fast_cold, and no limit was eased. Each fix has a note in doc/notes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - C1
+     - blocker
+     - After PD falls the bias settled dead at 10 of 90 combinations, all at 1.08 V, with
+       VTAIL at VDD and the pair off, and READY still rose. The VTAIL replica and the VCMI
+       follower fed each other.
+     - The VTAIL finger's pair device is gated by cmref and the follower runs from VBN, so no
+       generator depends on another; every reference is a diode on a self-cascode pair with
+       one operating point.
+     - PD-release survey over the 90 combinations (``make survey``, doc/survey.rst); startup
+       row at five corners and both supply ends; function and headroom rows at slow_hot
+   * - C2
+     - major
+     - The startup bench judged only the multiplier's current, its reference could itself be
+       the dead state, and its loads were controlled sources.
+     - Every bias line within 30 mV and the pair's current within 10 % of a reference run
+       that starts from a state forced on every loop and is checked against its own windows;
+       the loads are the real next stages.
+     - startup row; planted fault startup_stuck_on (faults check)
+   * - C3
+     - major
+     - The wake measurement passed a dead receiver with a tone error of 0.00001 dB.
+     - The measurement refuses a record whose settled gain is not above 0 dB, or whose IF
+       tone is not clear of the LO feed-through.
+     - pytest cases of a dead receiver's record (tests/python/test_wake.py)
+   * - C4
+     - major
+     - Two-tone IIP3 of the transistors was -18.5 dBm at fast.
+     - The per-stage run found the loss in the output load, whose sink stack left saturation
+       at fast; the stack was rebudgeted with C5 and C6.
+     - ``make two_tone`` at every locked corner (doc/two_tone.rst); ``make two_tone_stages``
+   * - C5
+     - major
+     - The input and output stacks did not fit at slow_hot: headroom 1.09 V and a CM loop
+       gain of -2.4 dB at 1 kHz.
+     - References from self-cascode replicas of the saturation voltages at the signal
+       devices' own densities; fixed sinks at half the unit density, wider sink cascodes and
+       common-gate devices.
+     - headroom, function and cm_stability rows at slow_hot and fast_cold; ``make margins``
+   * - C6
+     - major
+     - The CM loop corrected too weakly: the output common mode spread from -192 to +145 mV
+       about VCMO over 30 mismatch samples.
+     - A PMOS-input CM amplifier with 54 to 162 times the first cut's DC loop gain, its
+       unity-gain frequency set by 200 fF Miller capacitors from each output. The controlled
+       sinks carry half the sink current, so the loop keeps its range under mismatch, and the
+       VBNC and VCMO replica diodes have four times the area.
+     - cm_stability row; offset bench prints cm_error_mv and stack_margin_mv; project row
+       sink_stack_margin over 30 samples
+   * - C7
+     - minor
+     - During a 10 ms supply ramp with PD low READY rose before the signal path had headroom.
+     - BIASOK also qualified by a supply or headroom detector (planned).
+     - macro supply ramp, planned (signoff/pending)
+   * - C8
+     - minor
+     - The bias held a 20 kohm resistor only for the bench's reading, and the cmfb bench kept
+       its own copy of rx_analog's wiring.
+     - The resistor is gone and the bench reads the injector's drain current; the bench
+       copies of rx_analog are compared with it by a test.
+     - tests/python/test_bench_copies.py; startup row

@@ -28,7 +28,7 @@ def wake_plot(run, images):
     bottom.plot(time, 1e3 * (record["v(outp)"] - record["v(outn)"]), linewidth=0.6)
     bottom.set_ylabel("OUTP - OUTN (mV)")
     bottom.set_xlabel("time (us)")
-    figure.suptitle("Wake-up at typical, RF -40 dBm at LO + 2 MHz (schematic)")
+    figure.suptitle("Wake-up at typical, RF -40 dBm at LO + 2 MHz (rx_core extracted)")
     figure.tight_layout()
     figure.savefig(images / "wake_tt.png", dpi=90, metadata=GENERATOR)
 
@@ -37,7 +37,7 @@ def loop_plot(run, images):
     probes = {"RST open": ["v(xvolt.cmg)", "v.xvolt.vprobe#branch", "v(xcurr.cmg)", "v.xcurr.vprobe#branch"],
               "RST closed": ["v(xvoltr.cmg)", "v.xvoltr.vprobe#branch", "v(xcurrr.cmg)", "v.xcurrr.vprobe#branch"]}
     figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(7, 4.2))
-    for corner in ("tt", "slow", "fast"):
+    for corner in ("tt", "slow", "fast", "slow_hot", "fast_cold"):
         for label, probe in probes.items():
             record = read_record(run / f"spec/cmfb/{corner}/cmfb.txt", probe, scale="frequency")
             gain = tian_loop_gain(*(record[name] for name in probe))
@@ -47,10 +47,10 @@ def loop_plot(run, images):
             bottom.semilogx(frequency, np.degrees(np.unwrap(np.angle(gain))), style)
     top.axhline(0, color="grey", linewidth=0.5)
     top.set_ylabel("|T| (dB)")
-    top.legend(fontsize=7, ncol=2)
+    top.legend(fontsize=6, ncol=3)
     bottom.set_ylabel("phase (deg)")
     bottom.set_xlabel("frequency (Hz)")
-    figure.suptitle("Output common-mode loop gain, Tian probe (schematic)")
+    figure.suptitle("Output common-mode loop gain, Tian probe (rx_core extracted)")
     figure.tight_layout()
     figure.savefig(images / "cm_loop.png", dpi=90, metadata=GENERATOR)
 

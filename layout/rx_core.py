@@ -61,7 +61,7 @@ UNIT_GAP     = 0.5     # between unit actives
 STRIP_VIA    = 0.2     # strip via above the active's lower edge
 GATE_BAR     = 0.33    # gate bar centre above the active's upper edge
 CHANNEL_GAP  = 0.9     # active edge to the first track
-TRACK_PITCH  = 0.62
+TRACK_PITCH  = 1.0 
 TRACK_WIDTH  = 0.3
 TRUNK_WIDTH  = 0.3
 ROW_GAP      = 0.8
@@ -164,8 +164,8 @@ class Row:
         self.width = sum(width for *_, width in self.units) + UNIT_GAP * (len(self.units) - 1)
         self.lower_nets = {net for _, (drain, _, source), _ in self.units for net in (drain, source)}
         self.upper_nets = {gate for _, (_, gate, _), _ in self.units}
-        self.lower_depth = CHANNEL_GAP + TRACK_PITCH * (len(self.lower_nets) - 1) + TRACK_WIDTH / 2
-        self.upper_depth = CHANNEL_GAP + TRACK_PITCH * (len(self.upper_nets) - 1) + TRACK_WIDTH / 2
+        self.lower_depth = CHANNEL_GAP + TRACK_PITCH * (len(track_order(self.lower_nets, self.rail)) - 1) + TRACK_WIDTH / 2
+        self.upper_depth = CHANNEL_GAP + TRACK_PITCH * (len(track_order(self.upper_nets, self.rail)) - 1) + TRACK_WIDTH / 2
 
     def draw(self, y):
         """Places the units with their active's lower edge at y; returns the taps."""
@@ -200,9 +200,21 @@ class Row:
 
 
 # ---- Channel of Metal3 tracks -------------------------------------------------------------
-def channel(taps, first, step, ends):
+def track_order(nets, rail):
+    """Track order of a channel. Where both halves of a differential net share a channel, the
+    rail runs between them as a shield, so the halves couple to the rail alike and not to
+    each other."""
+    halves = {net for net in nets if net.endswith("P") and net[:-1] + "N" in nets}
+    if not halves:
+        return sorted(nets, key=lambda net: (net in ("VSS", "VDD"), net))
+    negatives = {net[:-1] + "N" for net in halves}
+    others = sorted(set(nets) - halves - negatives - {rail})
+    return sorted(halves) + [rail] + sorted(negatives) + others
+
+
+def channel(taps, first, step, ends, rail):
     """Tracks from y=first, one a net; Metal2 joins each tap to its own track."""
-    nets = sorted({net for net, *_ in taps}, key=lambda net: (net in ("VSS", "VDD"), net))
+    nets = track_order({net for net, *_ in taps}, rail)
     tracks = {net: first + index * step for index, net in enumerate(nets)}
     for net, x, y in taps:
         strap("Metal2", x, y, x, tracks[net], 0.2)
@@ -249,7 +261,7 @@ def region(rows, y, half_width, trunk_taps):
                                   ("upper", y + row.finger + CHANNEL_GAP, TRACK_PITCH)):
             ends = {net: [TRUNKS[net]] for net in TRUNKS}
             ends[rail] = [-ring_x, ring_x]
-            for net, track_y in channel(taps[side], first, step, ends).items():
+            for net, track_y in channel(taps[side], first, step, ends, rail).items():
                 if net in TRUNKS:
                     via(TRUNKS[net], track_y, "Metal3", "Metal4")
                     trunk_taps.setdefault(net, []).append(track_y)

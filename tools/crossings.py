@@ -4,10 +4,11 @@
 # ------------------------------------------------------------------------------------------
 
 import argparse
+import re
 import sys
 import tomllib
 
-from two_tone import (LIMITS, ROOT, Run, cell, run_stamp, scratch_config,
+from two_tone import (LIMITS, ROOT, SUMMARY, Run, cell, run_stamp, scratch_config,
                       simulate_all)
 
 SCRATCH = "signoff/scratch_crossings.toml"
@@ -18,6 +19,7 @@ DOCUMENT = "doc/crossings.rst"
 # name               process  passives  temp  vdd
 CROSSINGS = [
     ("cross_ss_bcs_cold", "ss",  "bcs",   -20,  1.08),
+    ("cross_ss_wcs_hot",  "ss",  "wcs",    85,  1.08),
     ("cross_ff_bcs_hot",  "ff",  "bcs",    85,  1.08),
     ("cross_ff_bcs_cold", "ff",  "bcs",   -20,  1.08),
     ("cross_ff_wcs_hot",  "ff",  "wcs",    85,  1.08),
@@ -26,12 +28,13 @@ CROSSINGS = [
 ]
 
 WHY = {
-    "cross_ss_bcs_cold": "slow MOS and cold with low-ohmic passives",
-    "cross_ff_bcs_hot":  "fast MOS and hot at the low supply",
-    "cross_ff_bcs_cold": "fast MOS and cold with low-ohmic passives",
+    "cross_ss_bcs_cold": "slow MOS against low-ohmic passives, cold",
+    "cross_ss_wcs_hot":  "slow MOS with high-ohmic passives, hot",
+    "cross_ff_bcs_hot":  "fast MOS with low-ohmic passives, hot, at the low supply",
+    "cross_ff_bcs_cold": "fast MOS with low-ohmic passives, cold",
     "cross_ff_wcs_hot":  "fast MOS against high-ohmic passives, hot",
-    "cross_fs_bcs_hot":  "fast PMOS against slow NMOS, hot, low-ohmic passives",
-    "cross_sf_wcs_cold": "slow PMOS against fast NMOS, cold, high-ohmic passives",
+    "cross_fs_bcs_hot":  "fast NMOS against slow PMOS, hot, low-ohmic passives",
+    "cross_sf_wcs_cold": "slow NMOS against fast PMOS, cold, high-ohmic passives",
 }
 
 # bench      blocks it stands for
@@ -50,6 +53,42 @@ def corner_entries():
                     f"vdd = {vdd}", f"temp = {temp}", f'res = "{passives}"',
                     f'cap = "{passives}"', f'hbt = "{passives}"', ""]
     return "\n".join(entries)
+
+
+# ---- Failed runs -------------------------------------------------------------------------
+
+def log_of(run, logs):
+    """The signoff sim log that simulate_all wrote for a run."""
+    name = f"{run.bench}_{run.corner}" + (f"_{run.at}" if run.at else "")
+    return logs / (re.sub(r"[^\w.]+", "_", name) + ".log")
+
+
+def faults(bench, text):
+    """Summary lines of signoff sim that hold anything but figures."""
+    found = []
+    for line in text.splitlines():
+        if not line.startswith(bench + " ") or ": " not in line:
+            continue
+        label, summary = line.split(": ", 1)
+        figures = re.sub(r" ?\(sigma [^)]*\)|,? and \d+ more$", "", summary)
+        words = figures.replace(",", " ").split()
+        if not words or not all(SUMMARY.match(word) for word in words):
+            found.append(line)
+        elif any(word.endswith("=none") for word in words):
+            found.append(f"{label}: a figure is not a number ({summary})")
+    return found
+
+
+def recheck(run, logs):
+    """Problems of a run again, from its log.
+
+    signoff sim separates figures with commas and ends a long list with "and N more", which
+    the two-tone reader takes for a failed run, so the summary lines are read here instead.
+    """
+    kept = [problem for problem in run.problems if problem.startswith("no run folder")]
+    path = log_of(run, logs)
+    text = path.read_text(errors="replace") if path.is_file() else ""
+    run.problems = kept + faults(run.bench, text)
 
 
 # ---- Limits ------------------------------------------------------------------------------
@@ -122,10 +161,12 @@ def document(runs, table, failures, command, stamp):
              "1. Corners",
              "----------",
              "",
-             "The locked corners slow, slow_hot and fast_cold already cross the MOS corner with "
-             "the passives and temperature at the low supply. The crossings below add the "
-             "other combinations that the specification's supply and temperature ranges "
-             "allow, each with rhigh, MIM and HBT at the same corner.",
+             "At the low supply (1.08 V) the slow, fast and passive corners and the two "
+             "temperature ends give eight combinations. The locked corners slow, slow_hot and "
+             "fast_cold hold three of them, and the first five crossings below hold the other "
+             "five. The last two cross the NMOS against the PMOS corner (fs is fast NMOS with "
+             "slow PMOS, sf the reverse). Every crossing sets rhigh, MIM and HBT to the same "
+             "passive corner.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -143,8 +184,9 @@ def document(runs, table, failures, command, stamp):
               "2. Benches",
               "----------",
               "",
-              "Each block's shortest bench runs once at every crossing. The startup bench runs "
-              "at 1.08 V and 1.32 V and the headroom bench at 1.08 V, as their rows ask.",
+              "Each block runs its shortest bench that has a row at every corner, once at every "
+              "crossing. The startup bench runs at 1.08 V and 1.32 V and the headroom bench at "
+              "1.08 V, as their rows ask.",
               "",
               ".. list-table::",
               "   :header-rows: 1",
@@ -205,7 +247,10 @@ def main():
     runs = [Run(bench, corner, f"build/signoff/crossings_{corner}_{bench}")
             for corner in corners for bench in benches]
     stamp = run_stamp()
-    simulate_all(SCRATCH, runs, args.jobs, ROOT / "build" / "crossings")
+    logs = ROOT / "build" / "crossings"
+    simulate_all(SCRATCH, runs, args.jobs, logs)
+    for run in runs:
+        recheck(run, logs)
     table, failures = judge(runs, limit_rows())
 
     command = "make crossings"

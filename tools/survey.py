@@ -20,9 +20,11 @@ LINES     = ("vtail", "vcas", "vcmi", "vbp", "vbcg", "vbn", "vbnc", "vcmo")
 
 BASE_CONFIG    = pathlib.Path("signoff/ample_rx.toml")
 SURVEY_CONFIG  = pathlib.Path("signoff/scratch_survey.toml")
+DECK           = pathlib.Path("benches/startup.sp")
 BENCH          = "release"
-NETLISTS       = ("blocks/", "benches/startup.sp")
+NETLISTS       = ("blocks/", "layout/", str(DECK))
 FIGURE         = re.compile(r"^(\w+) = (\S+)\s*$")
+SCALES         = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
 
 
 # ---- Corners --------------------------------------------------------------------------------
@@ -64,6 +66,29 @@ def write_config(corners):
                 lines.append(f'{kind:<7} = "{corner["passives"]}"')
         lines.append("params  = {release_only = 1}")
     SURVEY_CONFIG.write_text("\n".join(lines) + "\n")
+
+
+# ---- Bench settings -------------------------------------------------------------------------
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]?)[a-zA-Z]*", text)
+    if not match:
+        raise ValueError(f"{DECK}: cannot read {text!r}")
+    return float(match[1]) * SCALES.get(match[2].lower(), 1.0)
+
+
+def bench_settings():
+    """Windows and release timing as the deck gives them, so the record cannot drift from it."""
+    text = DECK.read_text()
+    settings = {}
+    for name, value in re.findall(r"(?m)^\s*let (\w+)\s*=\s*(\S+)\s*(?:\$.*)?$", text):
+        try:
+            settings.setdefault(name, spice_number(value))
+        except ValueError:
+            pass
+    settings["trel"] = spice_number(re.search(r"(?m)^\.param .*\btrel=(\S+)", text)[1])
+    release = text[text.index("set label = release"):]
+    settings["release_ramp"] = spice_number(re.search(r"alterparam tramp=(\S+)", release)[1])
+    return settings
 
 
 # ---- Runs -----------------------------------------------------------------------------------
@@ -117,14 +142,18 @@ def shell(*command):
 
 
 def number(value, digits):
-    return "n/a" if value is None else f"{value:.{digits}f}"
+    if value is None:
+        return "n/a"
+    text = f"{value:.{digits}f}"
+    return text[1:] if text.startswith("-") and not text.strip("-0.") else text
 
 
 def netlist_state():
     """Revision and the netlists' uncommitted changes, with their content."""
     revision = shell("git", "rev-parse", "--short", "HEAD")
-    dirty = sorted(line[3:] for line in shell("git", "status", "--porcelain").splitlines()
-                   if line[3:].startswith(NETLISTS))
+    dirty = sorted(set(shell("git", "diff", "--name-only", "HEAD", "--", *NETLISTS).split()
+                       + shell("git", "ls-files", "--others", "--exclude-standard", "--",
+                               *NETLISTS).split()))
     text = revision
     if dirty:
         text += " with uncommitted changes to " + ", ".join(dirty)
@@ -133,20 +162,45 @@ def netlist_state():
     return text, content
 
 
-def write_record(results, path, command, started, seconds, jobs, revision, changed):
+def table(header, rows):
+    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
+    rule = "  ".join("=" * width for width in widths)
+
+    def row(cells):
+        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
+
+    return [rule, row(header), rule] + [row(cells) for cells in rows] + [rule, ""]
+
+
+def windows(settings):
+    s = settings
+    tolerance = f'within {s["current_tol"] * 100:g} % of the reference'
+    line = f'within {s["line_window"] * 1e3:g} mV of the reference'
+    startup = f'at most {s["startup_max"] * 100:g} % of the multiplier current'
+    rows = [
+        ("Multiplier current", f'at least {s["ia_min"] * 1e6:g} uA', tolerance),
+        ("Pair tail current", f'{s["ratio_low"]:g} to {s["ratio_high"]:g} times '
+         f'{s["tail_units"]:g} multiplier currents', tolerance),
+        ("Pair tail node", f'at least {s["tailnode_min"]:g} V', "not judged"),
+        ("VTAIL", f'at least {s["vtail_margin"]:g} V below VDD', line),
+        ("Every bias line", f'at least {s["rail_margin"] * 1e3:g} mV from either rail', line),
+        ("Output common mode", f'within {s["cm_window"] * 1e3:g} mV of VCMO', "not judged"),
+        ("BIASOK", "at least VDD/2", "at least VDD/2"),
+        ("Start-up device current", startup, startup),
+    ]
+    return table(("Quantity", "Reference", "Release run"), rows)
+
+
+def write_record(results, path, command, started, seconds, jobs, revision, changed, settings):
     dead = [r for r in results if r["status"] == "fail"]
     broken = [r for r in results if r["status"] == "error"]
+    s = settings
 
     header = ("Corner", "MOS", "Passives", "Temp (C)", "VDD (V)", "Result",
               "Pair (uA)", "Reference (uA)", "Worst line", "Error (mV)")
     rows = [(r["name"], r["process"], r["passives"], str(r["temp"]), f'{r["vdd"]:.2f}',
              r["status"], number(r["ipair_ua"], 2), number(r["ref_ipair_ua"], 2),
              r["worst_line"] or "n/a", number(r["worst_mv"], 1)) for r in results]
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def row(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
 
     text = [
         ".. Generated by tools/survey.py (make survey); edits are overwritten.",
@@ -162,15 +216,27 @@ def write_record(results, path, command, started, seconds, jobs, revision, chang
         + (" The netlists changed while it ran, so the runs may mix two versions."
            if changed else ""),
         "",
-        "Each run is the startup bench (benches/startup.sp) with its supply ramps left out. "
-        "The supply rises in 100 ns with PD high, and PD falls at 1 us, with the LO static "
-        "and the RF source at zero EMF. The reference is a 10 us run of the same corner held "
-        "from the intended state at its start. A run fails when the reference leaves its own "
-        "windows, or when the pair current or the multiplier current 5 us after the release "
-        "lies outside 90 % to 110 % of the reference, a bias line is more than 30 mV off its "
-        "reference, BIASOK is low, or the start-up device still conducts over 1 % of the "
-        "multiplier current.",
+        "Each combination is one run of the startup bench (benches/startup.sp) with its "
+        "supply ramps left out (release_only = 1). rx_core is simulated as extracted from its "
+        "drawn layout, and the other blocks as their schematics. Passives that are not typical "
+        "set the resistor, MIM and HBT corners together. The run holds two transients, both "
+        "with the LO static and the RF source at zero EMF. The reference starts every loop "
+        "near its intended operating point, with the supply up and PD low, and is held for "
+        f'{s["hold"] * 1e6:g} us. The release transient ramps the supply from 0 V in '
+        f'{s["release_ramp"] * 1e9:g} ns with PD rising alongside it, lets PD fall at '
+        f'{s["trel"] * 1e6:g} us and ends {s["settle"] * 1e6:g} us after PD has fallen.',
         "",
+        "Both transients are judged on their last point. The reference must hold its own "
+        "windows, and the release run is judged against the reference, as the following "
+        "table gives. The bias lines are VTAIL, VCAS, VCMI, VBP, VBCG, VBN, VBNC and VCMO, "
+        "and the multiplier current is the drain current of XMB, the multiplier's K = 4 "
+        "device. A combination fails on any window missed or on a transient that stops early, "
+        "and could not run when signoff exits with an error or the bench prints no "
+        "start_failures.",
+        "",
+    ]
+    text += windows(settings)
+    text += [
         "2. Result",
         "---------",
         "",
@@ -183,20 +249,11 @@ def write_record(results, path, command, started, seconds, jobs, revision, chang
                  "that the bench printed.", ""]
         reason_rows = [(r["name"], r["status"], r["failures"][0] if r["failures"] else "n/a")
                        for r in dead + broken]
-        reason_header = ("Corner", "Result", "First reason")
-        reason_widths = [max(len(cell) for cell in column)
-                         for column in zip(reason_header, *reason_rows)]
-        reason_rule = "  ".join("=" * width for width in reason_widths)
-        text += [reason_rule,
-                 "  ".join(c.ljust(w) for c, w in zip(reason_header, reason_widths)).rstrip(),
-                 reason_rule]
-        text += ["  ".join(c.ljust(w) for c, w in zip(cells, reason_widths)).rstrip()
-                 for cells in reason_rows]
-        text += [reason_rule, ""]
+        text += table(("Corner", "Result", "First reason"), reason_rows)
 
     text += ["The table gives every combination with the pair's tail current after the "
-             "release, its reference, and the bias line furthest from its reference.", "",
-             rule, row(header), rule] + [row(cells) for cells in rows] + [rule, ""]
+             "release, its reference, and the bias line furthest from its reference.", ""]
+    text += table(header, rows)
     wrapped = [line if line.startswith(("=", ".. ")) or "  " in line.strip()
                else textwrap.fill(line, width=95, break_on_hyphens=False) for line in text]
     pathlib.Path(path).write_text("\n".join(wrapped))
@@ -210,6 +267,7 @@ def main():
     parser.add_argument("--only", help="corner names with commas, for a partial run")
     args = parser.parse_args()
 
+    settings = bench_settings()
     corners = list(combinations())
     write_config(corners)
     if args.only:
@@ -230,7 +288,8 @@ def main():
     command = f"python3 tools/survey.py --jobs {args.jobs}"
     if args.only:
         command += f" --only {args.only}"
-    write_record(results, args.record, command, started, seconds, args.jobs, revision, changed)
+    write_record(results, args.record, command, started, seconds, args.jobs, revision, changed,
+                 settings)
     if changed:
         print("survey: the netlists changed during the run", file=sys.stderr)
 

@@ -25,6 +25,8 @@ SCRATCH = "signoff/scratch_two_tone.toml"
 DOCUMENT = "doc/two_tone.rst"
 MARGIN_DECK = "build/two_tone/margins.sp"
 MARGIN_TABLE = "build/two_tone/margins.txt"
+STAGE_DECK = "build/two_tone/stages.sp"
+STAGE_TABLE = "build/two_tone/stages.txt"
 
 PIN_DBM = -50
 TONES = (401.0e6, 401.25e6)
@@ -53,6 +55,7 @@ class Run:
     corner: str
     out: str
     at: str = ""
+    schematic: bool = False
     returncode: int = None
     seconds: float = 0.0
     parts: dict = field(default_factory=dict)
@@ -78,8 +81,13 @@ def run_stamp():
         return done.stdout.strip() if done.returncode == 0 else None
 
     commit = git("rev-parse", "--short", "HEAD") or "unknown"
-    status = git("status", "--porcelain")
-    state = "unknown state" if status is None else "dirty" if status else "clean"
+    changed = git("diff", "--name-only", "HEAD")
+    untracked = git("ls-files", "--others", "--exclude-standard")
+    if changed is None or untracked is None:
+        state = "unknown state"
+    else:
+        files = sorted(set((changed + "\n" + untracked).split()))
+        state = "with uncommitted changes to " + ", ".join(files) if files else "clean"
     date = datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
     return date, commit, state
 
@@ -116,7 +124,9 @@ def faults_of(bench, text):
         if not line.startswith(bench + " ") or ": " not in line:
             continue
         label, summary = line.split(": ", 1)
-        words = re.sub(r" ?\(sigma [^)]*\)", "", summary).split()
+        summary = re.sub(r",? and \d+ more$", "", summary)
+        words = [word.rstrip(",") for word in
+                 re.sub(r" ?\(sigma [^)]*\)", "", summary).split()]
         if not words or not all(SUMMARY.match(word) for word in words):
             faults.append(f"{label}: {summary}")
         elif any(word.endswith("=none") for word in words):
@@ -130,6 +140,8 @@ def simulate(config, run, log):
                "--out", run.out, "-j", "1"]
     if run.at:
         command += ["--at", run.at]
+    if run.schematic:
+        command.append("--schematic")
     started = time.monotonic()
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=ROOT, stdout=handle, stderr=subprocess.STDOUT)
@@ -225,6 +237,12 @@ def remeasure(run):
         run.problems.append(done.stderr.strip() or f"iip3 exited with status {done.returncode}")
 
 
+def iip3_row_min():
+    """The iip3 row's bound, which the model's figure must meet at every corner."""
+    rows = tomllib.loads((ROOT / LIMITS).read_text())["spec"]
+    return next(row["min"] for row in rows if row["name"] == "iip3")
+
+
 def judge_two_tone(run):
     path = record_of(run)
     if path.is_file():
@@ -235,6 +253,10 @@ def judge_two_tone(run):
     for name in ("iip3_lower_dbm", "iip3_upper_dbm", "iip3_dbm", "cm_drift_mv"):
         if name not in run.figures:
             run.problems.append(f"no {name}")
+    bound = iip3_row_min()
+    iip3 = run.figures.get("iip3_dbm")
+    if iip3 is not None and not iip3 >= bound:
+        run.problems.append(f"IIP3 {iip3:.2f} dBm under the iip3 row's {bound:g} dBm")
     drift = run.figures.get("cm_drift_mv")
     if drift is not None and not abs(drift) < SETTLED_MV:
         run.problems.append(f"not settled: the output common mode moves {drift:.1f} mV "
@@ -264,7 +286,10 @@ def two_tone_document(runs, command, stamp):
              "and the worse of the two is the figure. The common-mode drift is the output "
              "common mode averaged over the last microsecond of the record minus that over "
              "the first, a check that the loops had settled when the record began. A run "
-             f"whose common mode moves by {SETTLED_MV:g} mV or more counts as failed.",
+             f"whose common mode moves by {SETTLED_MV:g} mV or more counts as failed, and so "
+             f"does one under the {iip3_row_min():g} dBm of the iip3 row, which the model's "
+             "figure must meet. The transistors aim at -15 dBm or better, to leave the "
+             "model's row some margin.",
              "",
              "2. Results",
              "----------",
@@ -369,8 +394,14 @@ def margin_deck(devices):
     for block, path, kind in devices:
         probe = f"@n.{path}.n{kind}"
         name = "margin_" + path.replace("xdut.", "").replace(".", "_") + "_mv"
+        current = name.replace("margin_", "ids_").replace("_mv", "_ua")
+        transconductance = name.replace("margin_", "gm_").replace("_mv", "_us")
         lines += [f"let {name} = ({probe}[vds] - {probe}[vdss]) * 1000",
-                  f'echo "{name} = $&{name}"']
+                  f'echo "{name} = $&{name}"',
+                  f"let {current} = abs({probe}[ids]) * 1e6",
+                  f'echo "{current} = $&{current}"',
+                  f"let {transconductance} = {probe}[gm] * 1e6",
+                  f'echo "{transconductance} = $&{transconductance}"']
     lines += [".endc", ".end", ""]
     (ROOT / MARGIN_DECK).parent.mkdir(parents=True, exist_ok=True)
     (ROOT / MARGIN_DECK).write_text("\n".join(lines))
@@ -397,6 +428,72 @@ def margin_table(devices, runs):
     return "\n".join(lines) + "\n"
 
 
+# ---- Per-stage intercepts ----------------------------------------------------------------
+
+# Taps along the signal path: the pair's drain currents and the folding nodes carry the RF
+# tones, the quad's outputs, the common-gate currents and the outputs carry the IF tones.
+# Device currents need the schematic core, whose device names the extraction drops.
+STAGES = [
+    ("pair current",       "@n.xdut.xcore.xgm.xm1.nsg13_lv_nmos[ids]",
+                           "@n.xdut.xcore.xgm.xm2.nsg13_lv_nmos[ids]", "rf"),
+    ("folding nodes",      "v(xdut.xcore.fp)", "v(xdut.xcore.fn)", "rf"),
+    ("quad outputs",       "v(xdut.ifp)", "v(xdut.ifn)", "if"),
+    ("common-gate current", "@n.xdut.xcg.xm15.nsg13_lv_pmos[ids]",
+                            "@n.xdut.xcg.xm16.nsg13_lv_pmos[ids]", "if"),
+    ("outputs",            "v(outp)", "v(outn)", "if"),
+]
+
+
+def stage_deck():
+    """The two-tone bench recording every tap of STAGES."""
+    vectors = " ".join(["v(rfp)", "v(rfn)"] + [name for _, positive, negative, _ in STAGES
+                                               for name in (positive, negative)])
+    lines = []
+    for line in (ROOT / "benches/two_tone.sp").read_text().splitlines():
+        line = line.replace(".include ../", ".include ../../")
+        if line.startswith("tran "):
+            lines.append(f"save {vectors}")
+        if line.startswith("wrdata "):
+            line = f"wrdata two_tone.txt {vectors}"
+            lines += [line, "let points = length(time)", 'echo "record_points = $&points"']
+            continue
+        lines.append(line)
+    lines.insert(1, "* Generated by tools/two_tone.py --stages from benches/two_tone.sp")
+    (ROOT / STAGE_DECK).parent.mkdir(parents=True, exist_ok=True)
+    (ROOT / STAGE_DECK).write_text("\n".join(lines) + "\n")
+
+
+def stage_table(runs):
+    """Input-referred intercept at each tap, from each IM3 against its adjacent tone."""
+    from ample_rx.records import read_record
+    from ample_rx.tones import fit_tones
+
+    first, second = TONES
+    plans = {"rf": [first, second, 2 * first - second, 2 * second - first]}
+    plans["if"] = [abs(frequency - LO) for frequency in plans["rf"]]
+    everything = plans["rf"] + plans["if"]
+    lines = ["Input-referred IIP3 in dBm at each tap, worse of the two IM3 products"]
+    lines.append(f"{'tap':<22}" + "".join(f"{run.corner:>12}" for run in runs))
+    found = {}
+    for run in runs:
+        path = ROOT / run.out / "spec" / run.bench / run.corner / "two_tone.txt"
+        if run.failed or not path.is_file():
+            continue
+        names = [name for _, positive, negative, _ in STAGES for name in (positive, negative)]
+        record = read_record(path, names, scale="time")
+        for label, positive, negative, band in STAGES:
+            tones = fit_tones(record.scale, record[positive] - record[negative], everything,
+                              *WINDOW)
+            low, high, product_low, product_high = (tones[f] for f in plans[band])
+            found[label, run.corner] = PIN_DBM + min(
+                20 * np.log10(low / product_low), 20 * np.log10(high / product_high)) / 2
+    for label, *_ in STAGES:
+        lines.append(f"{label:<22}" + "".join(
+            f"{found[label, run.corner]:>12.2f}" if (label, run.corner) in found
+            else f"{'failed':>12}" for run in runs))
+    return "\n".join(lines) + "\n"
+
+
 # ---- Command line ------------------------------------------------------------------------
 
 def main():
@@ -408,8 +505,10 @@ def main():
                         help="print operating margins in place of the two-tone run")
     parser.add_argument("--collect", action="store_true",
                         help="measure the records of the last runs again, without simulating")
+    parser.add_argument("--stages", action="store_true",
+                        help="intercept at each tap of the signal path (schematic core)")
     parser.add_argument("--with-core", action="store_true",
-                        help="add gm_stage and fold_mixer to the margins (schematic core only)")
+                        help="add gm_stage and fold_mixer to the margins, on the schematic core")
     args = parser.parse_args()
     corners = args.corners.split(",") if args.corners else locked_corners()
     logs = ROOT / "build" / "two_tone"
@@ -419,7 +518,8 @@ def main():
         margin_deck(devices)
         bench = "\n".join(['[[bench]]', 'name = "margins"', f'deck = "{MARGIN_DECK}"', ''])
         scratch_config(SCRATCH, [two_tone_bench(), bench])
-        runs = [Run("margins", corner, f"build/signoff/margins_{corner}") for corner in corners]
+        runs = [Run("margins", corner, f"build/signoff/margins_{corner}",
+                    schematic=args.with_core) for corner in corners]
         simulate_all(SCRATCH, runs, args.jobs, logs)
         table = margin_table(devices, runs)
         for run in runs:
@@ -429,10 +529,29 @@ def main():
         print(table, end="")
         return 1 if any(run.failed for run in runs) else 0
 
+    if args.stages:
+        stage_deck()
+        bench = "\n".join(['[[bench]]', 'name = "stages"', f'deck = "{STAGE_DECK}"',
+                           'minutes = 30', ''])
+        scratch_config(SCRATCH, [two_tone_bench(), bench])
+        runs = [Run("stages", corner, f"build/signoff/stages_{corner}", schematic=True)
+                for corner in corners]
+        simulate_all(SCRATCH, runs, args.jobs, logs)
+        table = stage_table(runs)
+        for run in runs:
+            if run.failed:
+                table += f"{run.corner} failed: {'; '.join(run.problems)}\n"
+        (ROOT / STAGE_TABLE).write_text(table)
+        print(table, end="")
+        return 1 if any(run.failed for run in runs) else 0
+
     runs = [Run("two_tone", corner, f"build/signoff/two_tone_{corner}") for corner in corners]
     stamp = run_stamp()
     times = logs / "seconds.json"
+    stamps = logs / "stamp.json"
     if args.collect:
+        if stamps.is_file():
+            stamp = tuple(json.loads(stamps.read_text()))
         seconds = json.loads(times.read_text()) if times.is_file() else {}
         for run in runs:
             run.seconds = seconds.get(run.corner, 0.0)
@@ -441,12 +560,14 @@ def main():
         scratch_config(SCRATCH, [two_tone_bench()])
         simulate_all(SCRATCH, runs, args.jobs, logs)
         times.write_text(json.dumps({run.corner: run.seconds for run in runs}, indent=1))
+        stamps.write_text(json.dumps(stamp))
     for run in runs:
         judge_two_tone(run)
     command = "make two_tone"
-    if args.corners or args.collect:
-        command = "tools/two_tone.py" + " --collect" * args.collect + (
-            f" --corners {args.corners}" if args.corners else "")
+    if args.corners:
+        command = f"tools/two_tone.py --corners {args.corners}"
+    if args.collect:
+        command += ", measured again by tools/two_tone.py --collect"
     (ROOT / DOCUMENT).write_text(two_tone_document(runs, command, stamp))
     for run in runs:
         figures = run.figures

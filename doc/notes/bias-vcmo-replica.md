@@ -23,3 +23,9 @@ the sink cascode M17 has 0.159 V across it against a saturation voltage of 0.176
 fixed sink below it has 70 mV to spare. The headroom row still holds there (the gain stays
 within 1 dB down to 1.04 V), but the cascode's margin is open and will be taken up with the
 corners: VBNC can move 50 mV lower, or VCMO can track the stack's knee.
+
+## 4. Superseded
+
+This generator was later replaced when the stacks were rebudgeted at slow_hot: VCMO now comes
+from a sink-cascode diode on a self-cascode pair standing on s, the sinks' drain replica (note
+on the stacks at slow_hot). The figures above belong to the generator described here.
