@@ -20,7 +20,7 @@ include mk/layout.mk
 
 # ---- Set-up -------------------------------------------------------------------------------
 setup:
-	$(PYTHON) -m pip install -q --root-user-action=ignore numpy scipy pytest
+	$(PYTHON) -m pip install -q --root-user-action=ignore numpy scipy pytest klayout
 	$(PYTHON) -m pip install -q --root-user-action=ignore -e ./python
 
 # ---- Build --------------------------------------------------------------------------------

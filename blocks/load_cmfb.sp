@@ -5,8 +5,8 @@
 .subckt load_cmfb OUTP OUTN CMA CMG VBN VBNC VCMO VBP RST PD VDD VSS
 
 * Gain resistors, centre tap senses the common mode
-XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=70u    $ 100 kohm, half of RL
-XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=70u    $ 100 kohm
+XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=65u    $ 92 kohm, half of RL
+XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=65u    $ 92 kohm
 
 * Sink cascodes
 XM17     OUTP  VBNC  SP    VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=6   $ 15.75 uA, low saturation voltage for swing
@@ -36,7 +36,7 @@ XCCP     OUTP  CMG   cap_cmim  w=14u  l=14u        $ 200 fF, pole splitting
 XCCN     OUTN  CMG   cap_cmim  w=14u  l=14u
 
 * Reset switch and power-down pull-downs
-XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 200 kohm
+XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 184 kohm
 XM31     OUTP  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
 XM32     OUTN  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
 XM33     CMA   PD    VSS   VSS  sg13_lv_nmos  w=0.3u l=0.13u

@@ -1,7 +1,7 @@
 Crossing Corners
 ================
 
-These figures come from ``make crossings``, run on 2026-12-23 01:31 UTC at commit c196ebb (dirty).
+These figures come from ``make crossings``, run on 2026-12-23 02:45 UTC at commit bd0121a (with uncommitted changes to doc/design_review.rst, doc/survey.rst).
 
 1. Corners
 ----------
@@ -93,49 +93,45 @@ The table gives every figure that a locked row judges, against that row's limit 
      - cmfb
      - headroom
    * - cross_ss_bcs_cold
-     - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 3 (FAIL, startup_ramps >= 4); start_failures at vdd 1.32 = 1 (FAIL, startup <= 0); run failed: startup cross_ss_bcs_cold vdd=1.32: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0045637, timestep = 2.5e-17: trouble with node "pd", tran simulation(s) aborted; see build/signoff/crossings_cross_ss_bcs_cold_startup/spec/startup/cross_ss_bcs_cold_vdd_1.32/run.log
-     - conv_gain_db = 19.57 (pass)
-     - phase_margin_deg = 83.81 (pass)
+     - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
+     - conv_gain_db = 21.04 (pass)
+     - phase_margin_deg = 85.87 (pass)
      - vdd_min_v at vdd 1.08 = 1.05 (pass)
    * - cross_ss_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 18.58 (pass)
-     - phase_margin_deg = 85.39 (pass)
+     - conv_gain_db = 19.98 (pass)
+     - phase_margin_deg = 86.85 (pass)
      - vdd_min_v at vdd 1.08 = 1.03 (pass)
    * - cross_ff_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.83 (pass)
-     - phase_margin_deg = 81.45 (pass)
-     - vdd_min_v at vdd 1.08 = 1.05 (pass)
+     - conv_gain_db = 20.91 (pass)
+     - phase_margin_deg = 84.02 (pass)
+     - vdd_min_v at vdd 1.08 = 1.06 (pass)
    * - cross_ff_bcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 21.29 (pass)
-     - phase_margin_deg = 80.61 (pass)
+     - conv_gain_db = 22.67 (pass)
+     - phase_margin_deg = 84.46 (pass)
      - vdd_min_v at vdd 1.08 = 1 (pass)
    * - cross_ff_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.29 (pass)
-     - phase_margin_deg = 83.52 (pass)
+     - conv_gain_db = 21.58 (pass)
+     - phase_margin_deg = 86.05 (pass)
      - vdd_min_v at vdd 1.08 = 0.99 (pass)
    * - cross_fs_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.65 (pass)
-     - phase_margin_deg = 83.07 (pass)
-     - vdd_min_v at vdd 1.08 = 1.05 (pass)
+     - conv_gain_db = 20.9 (pass)
+     - phase_margin_deg = 84.84 (pass)
+     - vdd_min_v at vdd 1.08 = 1.06 (pass)
    * - cross_sf_wcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 18.45 (pass)
-     - phase_margin_deg = 82.11 (pass)
+     - conv_gain_db = 19.78 (pass)
+     - phase_margin_deg = 86.46 (pass)
      - vdd_min_v at vdd 1.08 = 1.02 (pass)
 
 4. Failures
 -----------
 
-The following crossing results fail a locked limit or did not run.
-
-- cross_ss_bcs_cold startup ramps at vdd 1.32 = 3, row startup_ramps needs >= 4
-- cross_ss_bcs_cold startup start_failures at vdd 1.32 = 1, row startup needs <= 0
-- cross_ss_bcs_cold startup: startup cross_ss_bcs_cold vdd=1.32: ngspice: doAnalyses: TRAN:  Timestep too small; time = 0.0045637, timestep = 2.5e-17: trouble with node "pd", tran simulation(s) aborted; see build/signoff/crossings_cross_ss_bcs_cold_startup/spec/startup/cross_ss_bcs_cold_vdd_1.32/run.log
+Every crossing result lies within its locked limit.
 
 The wall time of each run on one core is listed below.
 
@@ -148,37 +144,37 @@ The wall time of each run on one core is listed below.
      - cmfb (s)
      - headroom (s)
    * - cross_ss_bcs_cold
-     - 38
-     - 158
-     - 7
-     - 23
+     - 97
+     - 181
+     - 9
+     - 29
    * - cross_ss_wcs_hot
-     - 34
-     - 159
-     - 6
-     - 18
+     - 96
+     - 191
+     - 7
+     - 19
    * - cross_ff_bcs_hot
-     - 33
-     - 147
-     - 6
-     - 13
+     - 93
+     - 182
+     - 7
+     - 20
    * - cross_ff_bcs_cold
-     - 33
-     - 153
+     - 100
+     - 180
      - 6
-     - 21
+     - 22
    * - cross_ff_wcs_hot
-     - 33
-     - 163
+     - 92
+     - 169
      - 5
-     - 15
+     - 13
    * - cross_fs_bcs_hot
-     - 37
-     - 153
-     - 6
+     - 84
+     - 159
+     - 4
      - 14
    * - cross_sf_wcs_cold
-     - 36
-     - 153
-     - 6
-     - 24
+     - 86
+     - 151
+     - 8
+     - 25

@@ -9,7 +9,7 @@ AMPLE-RX is an inductorless 400 MHz receive front end on IHP SG13G2 for intra-bo
 RF pins drive an NMOS differential pair through on-chip MIM capacitors. The pair's current is
 folded by PMOS current sources into a PMOS switching quad, which commutates it at the LO
 frequency, and a PMOS common-gate stage passes the 2 MHz baseband current into two rhigh
-resistors across the outputs (RL, 200 kohm differential). Wide-swing NMOS sinks carry the DC
+resistors across the outputs (RL, 184 kohm differential). Wide-swing NMOS sinks carry the DC
 current, and a common-mode loop senses the resistors' centre tap against VCMO and trims a
 controlled part of the sinks.
 
@@ -84,7 +84,7 @@ on the circuit of the revision that carries this table).
      - PMOS 36 um / 0.25 um (6 fingers)
      - 14.3 uA a side, gm 327 uS
    * - load_cmfb
-     - RL 2 x 100 kohm rhigh, sink cascodes 12 um / 0.5 um, fixed sinks 27 um / 8 um
+     - RL 2 x 92 kohm rhigh, sink cascodes 12 um / 0.5 um, fixed sinks 27 um / 8 um
        (6 fingers), controlled sinks 16 um / 4 um, PMOS-input CM amplifier on a 4 um long
        tail, 200 fF Miller capacitors from each output to the sinks' gate, reset switch, PD
        pull-downs

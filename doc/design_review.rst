@@ -137,8 +137,9 @@ the corners slow_hot and fast_cold, and no limit was eased. Each fix has a note 
      - The startup bench judged only the multiplier's current, its reference could itself be
        the dead state, and its loads were controlled sources.
      - Every bias line within 30 mV and the pair's current within 10 % of a reference run
-       that starts from a state forced on every loop and is checked against its own windows;
-       the loads are the real next stages.
+       that starts from a state forced on every loop and is checked against its own windows,
+       among them the unit's gm . RB between 0.9 and 1.6 (1 in strong and ln 4 in weak
+       inversion); the loads are the real next stages.
      - startup row; planted fault startup_stuck_on (faults check)
    * - C3
      - major

@@ -1,7 +1,7 @@
 Two-Tone Intercept of the Transistors
 =====================================
 
-These figures come from ``tools/two_tone.py --collect``, run on 2026-12-23 01:41 UTC at commit c196ebb (dirty).
+These figures come from ``tools/two_tone.py --corners slow_hot``, run on 2026-12-23 03:03 UTC at commit bd0121a (with uncommitted changes to Makefile, README.md, blocks/load_cmfb.sp, doc/crossings.rst, doc/design_review.rst, doc/survey.rst, doc/two_tone.rst).
 
 1. Conditions
 -------------
@@ -23,38 +23,10 @@ The table gives the intercept at each locked corner, and the wall time of each r
      - CM drift (mV)
      - Wall time (s)
      - Result
-   * - tt
-     - -11.46
-     - -11.28
-     - -11.46
-     - 0.02
-     - 628
-     - measured
-   * - slow
-     - -13.96
-     - -13.58
-     - -13.96
-     - 0.09
-     - 627
-     - measured
-   * - fast
-     - -13.05
-     - -12.95
-     - -13.05
-     - 0.00
-     - 633
-     - measured
    * - slow_hot
-     - -15.96
-     - -15.91
-     - -15.96
-     - 0.03
-     - 626
-     - measured
-   * - fast_cold
-     - -14.94
-     - -14.47
-     - -14.94
-     - 0.03
-     - 630
+     - -16.37
+     - -16.29
+     - -16.37
+     - 0.02
+     - 563
      - measured

@@ -42,7 +42,8 @@ The project needs the sign-off command `signoff`, which judges every row of the
 specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN
 means that everything that failed is on the pending list. The other tools are ngspice 45 with
 XSPICE d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD-flow-scripts in $FLOW_HOME,
-the IHP SG13G2 kit in $PDK_ROOT, and Python 3.11 with numpy, scipy and pytest.
+the IHP SG13G2 kit in $PDK_ROOT (its KLayout PCells draw rx_core), and Python 3.11 with numpy,
+scipy, pytest and the klayout module.
 
 ## 3. Commands
 

@@ -116,3 +116,7 @@ The loop now holds the output common mode within 10 mV of VCMO in every sample, 
 sample keeps the sinks in saturation. The project row sink_stack_margin (25 mV, 30 samples at
 tt) is met. The same bound at slow and fast_cold (row sink_stack_margin_low_supply) is missed
 by the lower tail and stands in signoff/pending: VCMO still spreads with a sigma of 16 to 19 mV.
+
+These samples ran with RL at 2 x 100 kohm (revision bd0121a). RL was then set to 2 x 92 kohm
+(note on the folding-node wiring); RL carries no DC current, so the margins and the
+common-mode error stay as they are and the offset scales with RL.

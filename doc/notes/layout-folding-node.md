@@ -21,7 +21,17 @@ differential signal.
 
 Where both halves of a differential net share a channel, the rail runs between them as a
 shield, and the track pitch is 1.0 um. The extraction now holds 0.6 fF from FN to FP and
-8.1 and 10.0 fF from FP and FN to VDD, and the noise at tt fell to 28.04 nV/rtHz. RL grew
-from 2 x 85 to 2 x 100 kohm, which raises the gain by 0.7 to 1.0 dB at every corner, since
-RL is across the outputs and carries no DC current. `signoff run signoff/rx_core.toml` then
-read 22.13 (tt), 18.87 (slow), 23.62 (fast), 20.50 (slow_hot) and 20.76 dB (fast_cold).
+8.1 and 10.0 fF from FP and FN to VDD. The shield alone brought the noise at tt to
+28.04 nV/rtHz, and with the wider pitch `signoff run signoff/rx_core.toml` read 18.19 dB at
+slow.
+
+RL grew from 2 x 85 to 2 x 92 kohm. RL is across the outputs and carries no DC current, so
+it raises the gain without taking headroom, but the common-gate stage's input resistance
+rises with its load where its drain margin is small. A trial at 2 x 100 kohm read 18.87 dB at
+slow (`signoff run signoff/rx_core.toml`) and cost 1.1 dB of two-tone IIP3 at slow_hot
+(-17.08 dBm against -15.96 dBm, `make two_tone`, revision bd0121a), where the per-stage run
+(`tools/two_tone.py --stages --corners slow_hot`) put the intercept of the common-gate current
+at -16.6 dBm and that of the outputs at -16.7 dBm, so the loss sits in the core and the
+common-gate input, not in the load. At 2 x 92 kohm the gain bench reads 18.55 dB at slow and
+the noise bench 26.69 nV/rtHz at tt (`signoff sim`, extracted core). The datasheet gives the
+figures of the sign-off run.
