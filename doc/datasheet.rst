@@ -110,10 +110,11 @@ report 0 failures and 0 unknown outputs, and the stock OpenROAD flow routes it a
 over the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate.
 
 Three records outside the sign-off cover the corners between the locked ones. The PD-release
-survey (doc/survey.rst, ``make survey``) releases PD at 90 combinations of MOS corner,
-passives, temperature and supply. The crossing runs (doc/crossings.rst, ``make crossings``)
+survey (record PD-Release Survey, ``make survey``) releases PD at 90 combinations of MOS corner,
+passives, temperature and supply. The crossing runs (record Crossing Corners,
+``make crossings``)
 run each block's shortest bench where the MOS and passive corners cross. The two-tone
-transistor runs (doc/two_tone.rst, ``make two_tone``) give the IIP3 of the transistors at
+transistor runs (record Two-Tone Intercept of the Transistors, ``make two_tone``) give the IIP3 of the transistors at
 every locked corner; the iip3 row itself is judged on the model, which is not built yet.
 
 5. Layout

@@ -130,7 +130,7 @@ the corners slow_hot and fast_cold, and no limit was eased. Each fix has a note 
      - The VTAIL finger's pair device is gated by cmref and the follower runs from VBN, so no
        generator depends on another; every reference is a diode on a self-cascode pair with
        one operating point.
-     - PD-release survey over the 90 combinations (``make survey``, doc/survey.rst); startup
+     - PD-release survey over the 90 combinations (``make survey``, record PD-Release Survey); startup
        row at five corners and both supply ends; function and headroom rows at slow_hot
    * - C2
      - major
@@ -152,7 +152,7 @@ the corners slow_hot and fast_cold, and no limit was eased. Each fix has a note 
      - Two-tone IIP3 of the transistors was -18.5 dBm at fast.
      - The per-stage run found the loss in the output load, whose sink stack left saturation
        at fast; the stack was rebudgeted with C5 and C6.
-     - ``make two_tone`` at every locked corner (doc/two_tone.rst); ``make two_tone_stages``
+     - ``make two_tone`` at every locked corner (record Two-Tone Intercept of the Transistors); ``make two_tone_stages``
    * - C5
      - major
      - The input and output stacks did not fit at slow_hot: headroom 1.09 V and a CM loop

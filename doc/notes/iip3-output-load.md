@@ -28,7 +28,10 @@ stack under the outputs, biased from fixed I.R drops, lost its saturation margin
 
 The output stack was rebudgeted at the highest-current crossing (note on the stacks at
 slow_hot): wider sink cascodes and common-gate devices, VBNC and VCMO from self-cascode
-replicas of the sinks, and a common-mode loop with more DC correction. The outputs now follow
-the common-gate current within 0.1 dB of intercept. What remains is the division of the
-signal current between the folding-node capacitance and the quad path, whose impedance moves
-with the current; it sets -14 dBm at fast, inside the -17 dBm of the iip3 row.
+replicas of the sinks, and a common-mode loop with more DC correction. At fast the outputs now follow
+the common-gate current within 0.1 dB of intercept. What remains lies before the load, where
+the folding nodes and the quad outputs are the least linear taps; this fits the division of
+the signal current between the folding-node capacitance and the quad path, whose impedance
+moves with the current (design review, finding R3). The record Two-Tone Intercept of the Transistors gives the
+intercept of the final circuit at every locked corner. At slow_hot it misses the -15 dBm aim, and RL trades
+gain at slow against it (note on the folding-node wiring).
