@@ -1,7 +1,7 @@
 Crossing Corners
 ================
 
-These figures come from ``make crossings``, run on 2026-12-23 02:45 UTC at commit bd0121a (with uncommitted changes to doc/design_review.rst, doc/survey.rst).
+These figures come from ``make crossings``, run on 2026-12-23 03:22 UTC at commit 2241110 (clean).
 
 1. Corners
 ----------
@@ -94,38 +94,38 @@ The table gives every figure that a locked row judges, against that row's limit 
      - headroom
    * - cross_ss_bcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 21.04 (pass)
-     - phase_margin_deg = 85.87 (pass)
+     - conv_gain_db = 20.58 (pass)
+     - phase_margin_deg = 85.89 (pass)
      - vdd_min_v at vdd 1.08 = 1.05 (pass)
    * - cross_ss_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.98 (pass)
-     - phase_margin_deg = 86.85 (pass)
+     - conv_gain_db = 19.6 (pass)
+     - phase_margin_deg = 86.87 (pass)
      - vdd_min_v at vdd 1.08 = 1.03 (pass)
    * - cross_ff_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.91 (pass)
-     - phase_margin_deg = 84.02 (pass)
+     - conv_gain_db = 20.5 (pass)
+     - phase_margin_deg = 84.05 (pass)
      - vdd_min_v at vdd 1.08 = 1.06 (pass)
    * - cross_ff_bcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 22.67 (pass)
-     - phase_margin_deg = 84.46 (pass)
+     - conv_gain_db = 22.2 (pass)
+     - phase_margin_deg = 84.48 (pass)
      - vdd_min_v at vdd 1.08 = 1 (pass)
    * - cross_ff_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 21.58 (pass)
-     - phase_margin_deg = 86.05 (pass)
+     - conv_gain_db = 21.2 (pass)
+     - phase_margin_deg = 86.07 (pass)
      - vdd_min_v at vdd 1.08 = 0.99 (pass)
    * - cross_fs_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.9 (pass)
-     - phase_margin_deg = 84.84 (pass)
+     - conv_gain_db = 20.46 (pass)
+     - phase_margin_deg = 84.87 (pass)
      - vdd_min_v at vdd 1.08 = 1.06 (pass)
    * - cross_sf_wcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.78 (pass)
-     - phase_margin_deg = 86.46 (pass)
+     - conv_gain_db = 19.46 (pass)
+     - phase_margin_deg = 86.48 (pass)
      - vdd_min_v at vdd 1.08 = 1.02 (pass)
 
 4. Failures
@@ -144,37 +144,37 @@ The wall time of each run on one core is listed below.
      - cmfb (s)
      - headroom (s)
    * - cross_ss_bcs_cold
-     - 97
-     - 181
-     - 9
-     - 29
+     - 82
+     - 149
+     - 7
+     - 27
    * - cross_ss_wcs_hot
-     - 96
-     - 191
-     - 7
-     - 19
+     - 77
+     - 147
+     - 5
+     - 15
    * - cross_ff_bcs_hot
-     - 93
-     - 182
-     - 7
-     - 20
-   * - cross_ff_bcs_cold
-     - 100
-     - 180
-     - 6
-     - 22
-   * - cross_ff_wcs_hot
-     - 92
-     - 169
+     - 77
+     - 145
      - 5
      - 13
-   * - cross_fs_bcs_hot
-     - 84
-     - 159
+   * - cross_ff_bcs_cold
+     - 77
+     - 143
+     - 5
+     - 19
+   * - cross_ff_wcs_hot
+     - 73
+     - 142
      - 4
-     - 14
+     - 13
+   * - cross_fs_bcs_hot
+     - 76
+     - 143
+     - 3
+     - 11
    * - cross_sf_wcs_cold
-     - 86
-     - 151
-     - 8
+     - 80
+     - 145
+     - 7
      - 25

@@ -1,7 +1,7 @@
 Two-Tone Intercept of the Transistors
 =====================================
 
-These figures come from ``tools/two_tone.py --corners slow_hot``, run on 2026-12-23 03:03 UTC at commit bd0121a (with uncommitted changes to Makefile, README.md, blocks/load_cmfb.sp, doc/crossings.rst, doc/design_review.rst, doc/survey.rst, doc/two_tone.rst).
+These figures come from ``make two_tone``, run on 2026-12-23 03:17 UTC at commit 9b8ad2b (with uncommitted changes to doc/notes/iip3-output-load.md).
 
 1. Conditions
 -------------
@@ -23,10 +23,38 @@ The table gives the intercept at each locked corner, and the wall time of each r
      - CM drift (mV)
      - Wall time (s)
      - Result
+   * - tt
+     - -12.11
+     - -11.87
+     - -12.11
+     - 0.01
+     - 598
+     - measured
+   * - slow
+     - -14.30
+     - -13.76
+     - -14.30
+     - 0.04
+     - 591
+     - measured
+   * - fast
+     - -14.21
+     - -14.06
+     - -14.21
+     - 0.00
+     - 611
+     - measured
    * - slow_hot
      - -16.37
      - -16.29
      - -16.37
      - 0.02
-     - 563
+     - 583
+     - measured
+   * - fast_cold
+     - -15.13
+     - -14.54
+     - -15.13
+     - 0.01
+     - 591
      - measured
