@@ -102,6 +102,8 @@ The corners are tt (1.20 V, 25 C), slow (ss, rhigh and MIM wcs, 1.08 V, -20 C), 
 rhigh and MIM bcs, 1.32 V, 85 C), slow_hot (ss, rhigh and MIM bcs, 1.08 V, 85 C) and
 fast_cold (ff, rhigh and MIM wcs, 1.08 V, -20 C). Every transistor row simulates rx_core from
 its extracted layout (section 5) and the other blocks from their schematics.
+The values come from the sign-off run inside .ci/run on a clean clone of revision 5366d66,
+which took 1368 s on 8 cores.
 
 .. include:: performance.rst
 

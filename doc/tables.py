@@ -69,6 +69,22 @@ def readme_table(rows, values, run):
     return "\n".join(lines)
 
 
+def collapsed(entries):
+    """Mismatch samples of one corner as one entry with their range."""
+    kept, samples = [], {}
+    for entry in entries:
+        corner, _, number = entry["where"].partition(" sample ")
+        if number:
+            samples.setdefault(corner, []).append(entry)
+        else:
+            kept.append(entry)
+    for corner, group in samples.items():
+        values = [float(entry["value"]) for entry in group]
+        kept.append(dict(group[0], where=f"{corner}, {len(group)} samples",
+                         value=f"{min(values):g} to {max(values):g}"))
+    return kept
+
+
 def main(run, output):
     values = {}
     with open(run / "spec/values.csv") as handle:
@@ -82,8 +98,9 @@ def main(run, output):
              "",
              "The table gives each row of the specification and of the project's own "
              "configuration at every corner where it is judged, from the sign-off run "
-             f"whose verdict was {verdict}. The netlist column says whether rx_core was "
-             "simulated from its extraction.",
+             f"whose verdict was {verdict}. rx_core is its extraction in every run; signoff "
+             "labels a value schematic while any block of the run has no layout, and the "
+             "blocks below the core are schematics.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -99,6 +116,7 @@ def main(run, output):
             lines += [f"   * - {row['name']}", f"     - {limit_of(row)}", "     - all",
                       "     - not measured", "     - "]
             continue
+        entries = collapsed(entries)
         for index, entry in enumerate(entries):
             unit = f" {entry['unit']}" if entry["unit"] else ""
             lines += [f"   * - {row['name'] if index == 0 else ''}",
