@@ -330,5 +330,5 @@ if __name__ == "__main__":
     options.write_context_info = False
     options.gds2_write_timestamps = False
     layout.write(OUTPUT, options)
-    box = top.dbbox()
-    print(f"rx_core: {box.width():.2f} x {box.height():.2f} um, written to {OUTPUT}")
+    extent = top.dbbox()
+    print(f"rx_core: {extent.width():.2f} x {extent.height():.2f} um, written to {OUTPUT}")

@@ -4,12 +4,10 @@
 # ------------------------------------------------------------------------------------------
 
 import argparse
-import re
 import sys
 import tomllib
 
-from two_tone import (LIMITS, ROOT, SUMMARY, Run, cell, run_stamp, scratch_config,
-                      simulate_all)
+from two_tone import (LIMITS, ROOT, Run, cell, run_stamp, scratch_config, simulate_all)
 
 SCRATCH = "signoff/scratch_crossings.toml"
 DOCUMENT = "doc/crossings.rst"
@@ -56,40 +54,6 @@ def corner_entries():
 
 
 # ---- Failed runs -------------------------------------------------------------------------
-
-def log_of(run, logs):
-    """The signoff sim log that simulate_all wrote for a run."""
-    name = f"{run.bench}_{run.corner}" + (f"_{run.at}" if run.at else "")
-    return logs / (re.sub(r"[^\w.]+", "_", name) + ".log")
-
-
-def faults(bench, text):
-    """Summary lines of signoff sim that hold anything but figures."""
-    found = []
-    for line in text.splitlines():
-        if not line.startswith(bench + " ") or ": " not in line:
-            continue
-        label, summary = line.split(": ", 1)
-        figures = re.sub(r" ?\(sigma [^)]*\)|,? and \d+ more$", "", summary)
-        words = figures.replace(",", " ").split()
-        if not words or not all(SUMMARY.match(word) for word in words):
-            found.append(line)
-        elif any(word.endswith("=none") for word in words):
-            found.append(f"{label}: a figure is not a number ({summary})")
-    return found
-
-
-def recheck(run, logs):
-    """Problems of a run again, from its log.
-
-    signoff sim separates figures with commas and ends a long list with "and N more", which
-    the two-tone reader takes for a failed run, so the summary lines are read here instead.
-    """
-    kept = [problem for problem in run.problems if problem.startswith("no run folder")]
-    path = log_of(run, logs)
-    text = path.read_text(errors="replace") if path.is_file() else ""
-    run.problems = kept + faults(run.bench, text)
-
 
 # ---- Limits ------------------------------------------------------------------------------
 
@@ -166,7 +130,8 @@ def document(runs, table, failures, command, stamp):
              "fast_cold hold three of them, and the first five crossings below hold the other "
              "five. The last two cross the NMOS against the PMOS corner (fs is fast NMOS with "
              "slow PMOS, sf the reverse). Every crossing sets rhigh, MIM and HBT to the same "
-             "passive corner.",
+             "passive corner. Every run simulates rx_core from its extracted layout and the "
+             "other blocks from their schematics.",
              "",
              ".. list-table::",
              "   :header-rows: 1",
@@ -249,8 +214,6 @@ def main():
     stamp = run_stamp()
     logs = ROOT / "build" / "crossings"
     simulate_all(SCRATCH, runs, args.jobs, logs)
-    for run in runs:
-        recheck(run, logs)
     table, failures = judge(runs, limit_rows())
 
     command = "make crossings"

@@ -278,7 +278,8 @@ def two_tone_document(runs, command, stamp):
              "1. Conditions",
              "-------------",
              "",
-             "The two-tone bench drives rx_analog as the gain bench does (LO, 50 ohm "
+             "The two-tone bench drives rx_analog, with rx_core extracted from its layout "
+             "and the other blocks as schematics, as the gain bench does (LO, 50 ohm "
              "sources, 200 fF pads, 200 fF loads, RST low) with tones at LO + 1.0 MHz and "
              f"LO + 1.25 MHz, {PIN_DBM} dBm available each. It settles for 0.5 us and then "
              "records one whole period of the 250 kHz spacing (4 us). IIP3 is "
@@ -494,6 +495,22 @@ def stage_table(runs):
     return "\n".join(lines) + "\n"
 
 
+def table_runs(name, deck, corners, schematic, jobs, logs, tabulate, path):
+    """One generated deck at each corner, its table printed and written; 1 if a run failed."""
+    bench = "\n".join(['[[bench]]', f'name = "{name}"', f'deck = "{deck}"', 'minutes = 30', ''])
+    scratch_config(SCRATCH, [two_tone_bench(), bench])
+    runs = [Run(name, corner, f"build/signoff/{name}_{corner}", schematic=schematic)
+            for corner in corners]
+    simulate_all(SCRATCH, runs, jobs, logs)
+    table = tabulate(runs)
+    for run in runs:
+        if run.failed:
+            table += f"{run.corner} failed: {'; '.join(run.problems)}\n"
+    (ROOT / path).write_text(table)
+    print(table, end="")
+    return 1 if any(run.failed for run in runs) else 0
+
+
 # ---- Command line ------------------------------------------------------------------------
 
 def main():
@@ -516,34 +533,13 @@ def main():
     if args.margins:
         devices = margin_devices(args.with_core)
         margin_deck(devices)
-        bench = "\n".join(['[[bench]]', 'name = "margins"', f'deck = "{MARGIN_DECK}"', ''])
-        scratch_config(SCRATCH, [two_tone_bench(), bench])
-        runs = [Run("margins", corner, f"build/signoff/margins_{corner}",
-                    schematic=args.with_core) for corner in corners]
-        simulate_all(SCRATCH, runs, args.jobs, logs)
-        table = margin_table(devices, runs)
-        for run in runs:
-            if run.failed:
-                table += f"{run.corner} failed: {'; '.join(run.problems)}\n"
-        (ROOT / MARGIN_TABLE).write_text(table)
-        print(table, end="")
-        return 1 if any(run.failed for run in runs) else 0
+        return table_runs("margins", MARGIN_DECK, corners, args.with_core, args.jobs, logs,
+                          lambda runs: margin_table(devices, runs), MARGIN_TABLE)
 
     if args.stages:
         stage_deck()
-        bench = "\n".join(['[[bench]]', 'name = "stages"', f'deck = "{STAGE_DECK}"',
-                           'minutes = 30', ''])
-        scratch_config(SCRATCH, [two_tone_bench(), bench])
-        runs = [Run("stages", corner, f"build/signoff/stages_{corner}", schematic=True)
-                for corner in corners]
-        simulate_all(SCRATCH, runs, args.jobs, logs)
-        table = stage_table(runs)
-        for run in runs:
-            if run.failed:
-                table += f"{run.corner} failed: {'; '.join(run.problems)}\n"
-        (ROOT / STAGE_TABLE).write_text(table)
-        print(table, end="")
-        return 1 if any(run.failed for run in runs) else 0
+        return table_runs("stages", STAGE_DECK, corners, True, args.jobs, logs, stage_table,
+                          STAGE_TABLE)
 
     runs = [Run("two_tone", corner, f"build/signoff/two_tone_{corner}") for corner in corners]
     stamp = run_stamp()
