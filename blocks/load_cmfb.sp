@@ -9,12 +9,12 @@ XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=65u    $ 92 kohm, half of RL
 XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=65u    $ 92 kohm
 
 * Sink cascodes
-XM17     OUTP  VBNC  SP    VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=6   $ 15.75 uA, low saturation voltage for swing
+XM17     OUTP  VBNC  SP    VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=6   $ 14 uA at tt, low saturation voltage for swing
 XM18     OUTN  VBNC  SN    VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=6
 
 * Fixed sinks, six fingers of VBN's unit, so that the controlled sinks carry half the
 * current and the loop keeps its range against the folding sources' mismatch.
-XM19     SP    VBN   VSS   VSS  sg13_lv_nmos  w=27u   l=8u    ng=6   $ 6.75 uA
+XM19     SP    VBN   VSS   VSS  sg13_lv_nmos  w=27u   l=8u    ng=6   $ 7.3 uA at tt
 XM20     SN    VBN   VSS   VSS  sg13_lv_nmos  w=27u   l=8u    ng=6
 
 * Controlled sinks, about 7 uA a side at typical. Their area keeps their share of the

@@ -1,12 +1,12 @@
 Crossing Corners
 ================
 
-These figures come from ``make crossings``, run on 2026-12-23 03:22 UTC at commit 2241110 (clean).
+These figures come from ``make crossings``, run on 2026-12-23 04:04 UTC at commit 72a1e70 (clean).
 
 1. Corners
 ----------
 
-At the low supply (1.08 V) the slow, fast and passive corners and the two temperature ends give eight combinations. The locked corners slow, slow_hot and fast_cold hold three of them, and the first five crossings below hold the other five. The last two cross the NMOS against the PMOS corner (fs is fast NMOS with slow PMOS, sf the reverse). Every crossing sets rhigh, MIM and HBT to the same passive corner.
+At the low supply (1.08 V) the slow, fast and passive corners and the two temperature ends give eight combinations. The locked corners slow, slow_hot and fast_cold hold three of them, and the first five crossings below hold the other five. The last two cross the NMOS against the PMOS corner (fs is fast NMOS with slow PMOS, sf the reverse). Every crossing sets rhigh, MIM and HBT to the same passive corner. Every run simulates rx_core from its extracted layout and the other blocks from their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -144,37 +144,37 @@ The wall time of each run on one core is listed below.
      - cmfb (s)
      - headroom (s)
    * - cross_ss_bcs_cold
-     - 82
-     - 149
-     - 7
-     - 27
+     - 97
+     - 185
+     - 12
+     - 37
    * - cross_ss_wcs_hot
-     - 77
-     - 147
-     - 5
-     - 15
+     - 94
+     - 176
+     - 9
+     - 23
    * - cross_ff_bcs_hot
-     - 77
-     - 145
-     - 5
-     - 13
+     - 90
+     - 174
+     - 7
+     - 14
    * - cross_ff_bcs_cold
-     - 77
-     - 143
-     - 5
-     - 19
-   * - cross_ff_wcs_hot
-     - 73
-     - 142
-     - 4
-     - 13
-   * - cross_fs_bcs_hot
-     - 76
-     - 143
-     - 3
-     - 11
-   * - cross_sf_wcs_cold
-     - 80
-     - 145
+     - 92
+     - 188
      - 7
      - 25
+   * - cross_ff_wcs_hot
+     - 93
+     - 189
+     - 6
+     - 15
+   * - cross_fs_bcs_hot
+     - 98
+     - 194
+     - 5
+     - 16
+   * - cross_sf_wcs_cold
+     - 114
+     - 203
+     - 8
+     - 29

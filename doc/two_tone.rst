@@ -1,12 +1,12 @@
 Two-Tone Intercept of the Transistors
 =====================================
 
-These figures come from ``make two_tone``, run on 2026-12-23 03:17 UTC at commit 9b8ad2b (with uncommitted changes to doc/notes/iip3-output-load.md).
+These figures come from ``make two_tone``, measured again by ``tools/two_tone.py --collect``, run on 2026-12-23 03:17 UTC at commit 9b8ad2b (with uncommitted changes to doc/notes/iip3-output-load.md).
 
 1. Conditions
 -------------
 
-The two-tone bench drives rx_analog as the gain bench does (LO, 50 ohm sources, 200 fF pads, 200 fF loads, RST low) with tones at LO + 1.0 MHz and LO + 1.25 MHz, -50 dBm available each. It settles for 0.5 us and then records one whole period of the 250 kHz spacing (4 us). IIP3 is Pin + (P(tone) - P(IM3)) / 2 from each IM3 product against its adjacent tone, and the worse of the two is the figure. The common-mode drift is the output common mode averaged over the last microsecond of the record minus that over the first, a check that the loops had settled when the record began. A run whose common mode moves by 2 mV or more counts as failed, and so does one under the -17 dBm of the iip3 row, which the model's figure must meet. The transistors aim at -15 dBm or better, to leave the model's row some margin.
+The two-tone bench drives rx_analog, with rx_core extracted from its layout and the other blocks as schematics, as the gain bench does (LO, 50 ohm sources, 200 fF pads, 200 fF loads, RST low) with tones at LO + 1.0 MHz and LO + 1.25 MHz, -50 dBm available each. It settles for 0.5 us and then records one whole period of the 250 kHz spacing (4 us). IIP3 is Pin + (P(tone) - P(IM3)) / 2 from each IM3 product against its adjacent tone, and the worse of the two is the figure. The common-mode drift is the output common mode averaged over the last microsecond of the record minus that over the first, a check that the loops had settled when the record began. A run whose common mode moves by 2 mV or more counts as failed, and so does one under the -17 dBm of the iip3 row, which the model's figure must meet. The transistors aim at -15 dBm or better, to leave the model's row some margin.
 
 2. Results
 ----------

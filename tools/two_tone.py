@@ -272,7 +272,7 @@ def two_tone_document(runs, command, stamp):
     lines = ["Two-Tone Intercept of the Transistors",
              "=====================================",
              "",
-             f"These figures come from ``{command}``, run on {date} at commit {commit} "
+             f"These figures come from {command}, run on {date} at commit {commit} "
              f"({state}).",
              "",
              "1. Conditions",
@@ -559,11 +559,11 @@ def main():
         stamps.write_text(json.dumps(stamp))
     for run in runs:
         judge_two_tone(run)
-    command = "make two_tone"
+    command = "``make two_tone``"
     if args.corners:
-        command = f"tools/two_tone.py --corners {args.corners}"
+        command = f"``tools/two_tone.py --corners {args.corners}``"
     if args.collect:
-        command += ", measured again by tools/two_tone.py --collect"
+        command += ", measured again by ``tools/two_tone.py --collect``"
     (ROOT / DOCUMENT).write_text(two_tone_document(runs, command, stamp))
     for run in runs:
         figures = run.figures
