@@ -17,6 +17,8 @@ include mk/flow.mk
 include mk/survey.mk
 include mk/targets.mk
 include mk/layout.mk
+include mk/ramp.mk
+include mk/model.mk
 
 # ---- Set-up -------------------------------------------------------------------------------
 setup:
@@ -24,7 +26,7 @@ setup:
 	$(PYTHON) -m pip install -q --root-user-action=ignore -e ./python
 
 # ---- Build --------------------------------------------------------------------------------
-build: gates cosim layout
+build: gates cosim layout model
 
 # ---- Whole circuit at typical, and one bench at one corner --------------------------------
 main: setup build
@@ -52,6 +54,7 @@ plots:
 
 tables:
 	$(PYTHON) doc/tables.py build/signoff/ample_rx doc/performance.rst
+	$(PYTHON) doc/operating_points.py build/signoff/ample_rx doc/operating_points.rst
 
 clean:
 	rm -rf build

@@ -20,11 +20,13 @@ $(LOGIC_BUILD)/%.vvp: tb/%.sv $(LOGIC_RTL)
 	@mkdir -p $(LOGIC_BUILD)
 	@$(LOGIC_IVERILOG) -s $* -o $@ $(LOGIC_RTL) $<
 
-logic: $(LOGIC_BUILD)/wake_seq_tb.vvp $(LOGIC_BUILD)/wake_seq_reset_tb.vvp
+# The failures figure adds the Icarus testbench's to those of the RTL around the receiver
+# model (benches/wake_seq_model.sp), which needs signoff's SIGNOFF_* variables.
+logic: $(LOGIC_BUILD)/wake_seq_tb.vvp $(LOGIC_BUILD)/wake_seq_reset_tb.vvp $(WAKE_SEQ_BUILD)/wake_seq.vvp model
 	@$(LOGIC_VVP) $(LOGIC_BUILD)/wake_seq_tb.vvp > $(LOGIC_BUILD)/wake_seq_tb.log
 	@$(LOGIC_VVP) $(LOGIC_BUILD)/wake_seq_reset_tb.vvp > $(LOGIC_BUILD)/wake_seq_reset_tb.log
-	@grep -h '^failures = ' $(LOGIC_BUILD)/wake_seq_tb.log
 	@grep -h '^unknown_outputs = ' $(LOGIC_BUILD)/wake_seq_reset_tb.log
+	@$(PYTHON) -m ample_rx sequence-bench --icarus-log $(LOGIC_BUILD)/wake_seq_tb.log
 
 # ---------------------------------------------------------------------------
 # Gate netlist

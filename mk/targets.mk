@@ -16,7 +16,7 @@ two_tone_stages: setup
 	$(PYTHON) tools/two_tone.py --stages --corners fast --jobs 1
 
 margins: setup
-	$(PYTHON) tools/two_tone.py --margins --jobs $(TARGET_JOBS)
+	$(PYTHON) tools/two_tone.py --margins --with-core --jobs $(TARGET_JOBS)
 
 crossings: setup
 	$(PYTHON) tools/crossings.py --jobs $(TARGET_JOBS)

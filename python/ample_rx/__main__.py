@@ -9,7 +9,10 @@ import sys
 from ample_rx.errors import MeasureError
 from ample_rx.gain import conversion_gain
 from ample_rx.iip3 import intercept
+from ample_rx.logicruns import icarus_failures, sequence_bench
 from ample_rx.loop import SENSES, loop_margin
+from ample_rx.model import PARAMETERS
+from ample_rx.modelruns import environment, model_bench, model_parameters
 from ample_rx.records import read_record
 from ample_rx.traces import vector_names
 from ample_rx.wake import wake_up
@@ -47,6 +50,36 @@ def run_loop(args):
     worst = loop_margin(args.files, args.probe, args.sense)
     return [("phase_margin_deg", worst.phase_margin_deg),
             ("unity_gain_hz",    worst.unity_gain_hz)]
+
+
+def run_model_params(args):
+    values = model_parameters(args.header, args.netlist, args.dir)
+    return [(key, values[key]) for key, _, _ in PARAMETERS]
+
+
+def run_model_bench(args):
+    header, netlist, folder, vdd, corner = environment(
+        ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER"])
+    print(f"model bench at {corner}, {vdd} V", file=sys.stderr)
+    return model_bench(header, netlist, folder, vdd)
+
+
+def run_sequence_bench(args):
+    header, netlist, folder, vdd = environment(
+        ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+    icarus = icarus_failures(args.icarus_log)
+    result = sequence_bench(header, netlist, folder, vdd)
+    for failure in result.failures:
+        print(f"FAIL {failure}", file=sys.stderr)
+    figures = [("icarus_failures", icarus),
+               ("model_failures",  len(result.failures)),
+               ("failures",        icarus + len(result.failures))]
+    for number, release in enumerate(result.releases, 1):
+        if release.ready is not None:
+            figures.append((f"release{number}_wake_us",
+                            (release.ready - release.released) * 1e6))
+            figures.append((f"release{number}_tone_error_db", release.tone_error_db))
+    return figures
 
 
 # ---- Arguments ---------------------------------------------------------------------------
@@ -107,6 +140,28 @@ def parser():
     loop.add_argument("--sense", choices=SENSES, default="driven",
                       help="side of Vprobe holding the sense node and Iprobe")
     loop.set_defaults(run=run_loop)
+
+    params = commands.add_parser("model-params",
+                                 help="model card from the block runs at one corner")
+    params.add_argument("--header", required=True, metavar="FILE",
+                        help="the corner's .lib, .option, .temp and .param vdd lines")
+    params.add_argument("--netlist", required=True, metavar="FILE",
+                        help="subcircuits of rx_core, cg_stage, load_cmfb and bias")
+    params.add_argument("--dir", required=True, metavar="DIR",
+                        help="folder for the runs and model_card.sp")
+    params.set_defaults(run=run_model_params)
+
+    bench = commands.add_parser("model-bench",
+                                help="model IIP3 and gain against the transistors, "
+                                     "from signoff's SIGNOFF_* variables")
+    bench.set_defaults(run=run_model_bench)
+
+    sequence = commands.add_parser("sequence-bench",
+                                   help="sequencer RTL around the model, with the Icarus "
+                                        "testbench's failures, from signoff's SIGNOFF_* variables")
+    sequence.add_argument("--icarus-log", required=True, metavar="FILE",
+                          help="log of the Icarus testbench holding 'failures = N'")
+    sequence.set_defaults(run=run_sequence_bench)
     return top
 
 
