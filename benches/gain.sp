@@ -34,5 +34,10 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata gain.txt v(rfp) v(rfn) v(outp) v(outn)
+
+* Supply current over the post script's gain window
+meas tran supply_a avg i(vdd) from=0.5u to=1.0u
+let supply_ua = -supply_a * 1e6
+echo "supply_ua = $&supply_ua"
 .endc
 .end

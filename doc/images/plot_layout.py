@@ -10,7 +10,7 @@ import klayout.lay as lay
 
 LAYER_PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
 SHOWN = {"Activ", "GatPoly", "NWell", "Metal1", "Metal2", "Metal3", "Metal4", "TopMetal1", "MIM", "PolyRes"}
-SIZE = 560
+SIZE = 800
 
 
 def main(gds, png):
