@@ -24,6 +24,12 @@ COPIES = {
         renames={("xcore", 12): "vssc"},
         extras={"vpair": ("vssc", "vss")},
     ),
+    "supply_ramp": dict(
+        deck="benches/supply_ramp.sp",
+        subckt="rx_analog_tap",
+        renames={("xcore", 12): "vssc"},
+        extras={"vpair": ("vssc", "vss")},
+    ),
 }
 
 
