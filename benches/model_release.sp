@@ -1,6 +1,6 @@
-AMPLE-RX model run: PD release with the LO static
+AMPLE-RX model run: PD release and power-down with the LO static
 * ------------------------------------------------------------------------------------------
-* model_release.sp   Supply currents, BIASOK delay and settling after PD
+* model_release.sp   Supply currents, BIASOK delay, settling and power-down
 * ------------------------------------------------------------------------------------------
 
 * ---- Receiver with its gate-bias pins and signal currents brought out --------------------
@@ -26,9 +26,9 @@ Vpair    VSSC  VSS   0
 .ends rx_analog_gb
 
 * ---- Supply and controls -----------------------------------------------------------------
-* PD starts high and falls at 0.2 us.
+* PD starts high, falls at 0.2 us and rises again at 3.8 us.
 VDD      vdd   0     {vdd}
-VPD      pds   0     pwl(0 {vdd} 200n {vdd} 201n 0)
+VPD      pds   0     pwl(0 {vdd} 200n {vdd} 201n 0 3.8u 0 3.801u {vdd})
 RPD      pds   pd    50
 VRST     rst   0     0
 

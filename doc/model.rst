@@ -24,11 +24,13 @@ the pin voltage through the coupling capacitors:
    i_{quad} = \mathrm{div}\,(i_{pair} + \mathrm{div3}\, i_{pair}^3)
 
    i_{IF} = i_{quad} \tanh\!\left(\frac{V_{LON} - V_{LOP}}{w_{LO}}\right)
+            \left(1 + \mathrm{dswing}\, V_{od}^2\right)
 
 The division is that of the pair's current between the folding-node capacitance and the
 quad path at the LO frequency. The quad path's impedance moves with the branch current, so
-div3 carries the cubic term that a constant factor would miss. The load takes i_IF/2 into
-OUTP and out of OUTN:
+div3 carries the cubic term that a constant factor would miss. The last factor is the share
+of the commuted current that reaches the load while the outputs swing (section 5). The load
+takes i_IF/2 into OUTP and out of OUTN:
 
 .. math::
 
@@ -41,19 +43,21 @@ through ``rpd``. The supply draws iddpd + (idd - iddpd) s.
 
 Two state variables follow the circuit's own time constants. With p and r the smooth
 (tanh, 50 mV wide) states of PD and RST against half the supply, and q that of VDD against
-vddok:
+vddok (10 mV wide, because the qualifier's inverters square its trip):
 
 .. math::
 
-   t_{ok} \frac{db}{dt} + b = (1 - p)\,q
+   t_{ok} \frac{db}{dt} + b\left(1 + p\,\frac{t_{ok}}{t_{pd}}\right) = (1 - p)\,q
 
-   t_{settle} \frac{ds}{dt} + s = (1 - p)\,q
+   t_{settle} \frac{ds}{dt} + s\left(1 + p\,\frac{t_{settle}}{t_{pd}}\right) = (1 - p)\,q
 
    V_{BIASOK} = V_{VDD}\,(1 - p)\,q\,\tfrac{1}{2}\left(1 + \tanh\frac{b - 0.5}{0.05}\right)
 
 BIASOK therefore rises t_ok ln 2 after PD falls, stays low while the supply is under vddok,
 and falls with PD. The baseband (gm, output common mode and offset, supply current) settles
-with t_settle from PD falling.
+with t_settle from PD falling. While PD is high, both states decay with t_pd, the time in
+which the circuit's clamps empty the bias lines, so that after any power-down longer than a
+few tens of nanoseconds the bias starts again from zero, as in the circuit.
 
 2. Parameters
 -------------
@@ -97,6 +101,11 @@ harmless (no signal, division of one, a 100 kohm load).
      - V
      - tanh width of the commutation
      - Commutation: DC sweep of V(LOP) - V(LON) with a 10 mV offset
+   * - dswing
+     - 1/V^2
+     - Loss of the commuted current in the output swing squared
+     - Zero IF: cubic ratio of the output against the tone's amplitude, RST low, matched by
+       the model's own run of the same deck
    * - rload
      - ohm
      - Differential load resistance
@@ -145,19 +154,28 @@ harmless (no signal, division of one, a 100 kohm load).
      - s
      - Time constant of the baseband
      - Release: pair tail current at 63 % of its final value
+   * - tpd
+     - s
+     - Time constant of both states while PD is high
+     - Release: time from PD rising until the pair tail current stays under 1/e of its value
    * - vddok
      - V
      - Supply under which BIASOK stays low
      - Supply: BIASOK through half the supply in a 50 us ramp, bias block alone
 
+Every other parameter comes from a static or small-signal run, so the zero-IF run sets only
+dswing. The transfer, division and load runs keep the linear path's parameters, and the model's
+gain at -40 dBm stays an independent check of them.
+
 3. Block runs
 -------------
 
 The runs are plain ngspice decks, benches/model_linearity.sp, model_commutation.sp,
-model_load.sp, model_release.sp and model_supply.sp. The first four hold a copy of
-rx_analog's wiring in which rx_core's gate-bias pins GBP and GBN have pins of their own,
-ammeters sit at the common-gate inputs and outputs, and the core's VSS returns through an
-ammeter that reads the pair's tail current. The fifth holds the bias block alone.
+model_load.sp, model_release.sp, model_supply.sp and model_zero_if.sp. All but the supply
+run hold a copy of rx_analog's wiring in which rx_core's gate-bias pins GBP and GBN have pins
+of their own, ammeters sit at the common-gate inputs and outputs, and the core's VSS returns
+through an ammeter that reads the pair's tail current. The supply run holds the bias block
+alone.
 
 The linearity runs apply a DC offset between GBP and GBN with RST high and the LO static,
 because the coupling capacitors block an offset at the RF pins and an offset of 60 mV with
@@ -165,12 +183,29 @@ the outputs free clips the load. The offset is swept over +-60 mV, and the curre
 the reset switch is read for gm and gm3. At offsets of -60 to 60 mV in 10 mV steps, an AC
 run from the RF pins gives the quad current at 400 MHz and at 40 MHz, whose ratio is the
 division. The load runs inject differential current at the outputs with RST low and the
-LO static, without the bench's 200 fF loads, which every bench adds itself.
+LO static, without the bench's 200 fF loads, which every bench adds itself. The release run
+drops PD at 0.2 us and raises it again at 3.8 us.
+
+The zero-IF run keeps RST low and runs the two-tone bench's LO. A tone at exactly the LO
+frequency drives the RF pins, so the outputs settle to a DC level that depends on the tone's
+phase against the LO. After 10 ns with the LO alone, the tone is held for 50 ns at each of
+0, 120 and 240 degrees, first at 4 mV and then at 13 mV of differential amplitude. The level
+of each step is read from three means over its last 22.5 ns (three LO periods each),
+extrapolated when they fall geometrically. The fundamental of the three levels over the
+phase, which drops the offset and the products of the LO's third harmonic, gives the gain G
+and the ratio c3/c1 of the output against the tone's amplitude. The outputs carry no bench
+load, so that they settle faster. The same deck is then run on the model (5 ps maximum step
+instead of 50 ps), first with dswing at zero. With the load turning dswing into a cubic
+ratio of 3/4 dswing G^2, a first estimate and one secant step set dswing so that the model's
+ratio meets the circuit's within 5 % and 1 /V^2. dswing stands for a loss, so when the
+circuit's ratio lies above the model's (within the run's scatter of about 3 /V^2 at the cool
+corners) it is left at zero.
 
 ``python3 -m ample_rx model-params --header H --netlist N --dir D`` completes each deck with
 the corner's header and the netlist of the four cells, runs them in D, writes
 D/model_card.sp with ``.model rxmodel ample_rx (...)`` and prints each parameter. It exits
-non-zero when a run or a fit fails. The five runs take about 25 s on one core.
+non-zero when a run or a fit fails. The six runs and the model's zero-IF runs take about
+70 s on a quiet core, 35 s of it the circuit's zero-IF run.
 
 4. Comparison with the transistors
 ----------------------------------
@@ -184,10 +219,11 @@ other blocks schematic). It prints the model's IIP3 as iip3_dbm and the absolute
 of the two gains as gain_error_db.
 
 The table gives the figures of ``signoff sim signoff/ample_rx.toml model --corner C --out
-build/signoff/model_C`` at every locked corner, three corners at once on an 8-core machine,
-beside the transistors' two-tone IIP3 of the record Two-Tone Intercept of the Transistors,
-section 2. The working copy held revision 8d1191c with the bias block's supply qualifier
-being added, so vddok and tok follow the state of that block at each run.
+build/signoff/model_final_C`` at every locked corner, beside the transistors' two-tone IIP3
+of the record Two-Tone Intercept of the Transistors, section 2. The working copy held
+revision 8d1191c with the bias block's supply qualifier and its new output common-mode
+reference (blocks/bias.sp as last changed at 06:20 UTC), and up to three corners ran at once
+on an 8-core machine that carried about eight other simulations.
 
 .. list-table::
    :header-rows: 1
@@ -198,58 +234,130 @@ being added, so vddok and tok follow the state of that block at each run.
      - Model gain (dB)
      - Transistor gain (dB)
      - Gain error (dB)
+     - dswing (1/V^2)
+     - vddok (V)
      - Wall time (s)
    * - tt
-     - -11.76
+     - -12.17
      - -12.11
-     - 21.88
-     - 21.70
-     - 0.18
-     - 205
+     - 21.86
+     - 21.67
+     - 0.19
+     - 0
+     - 0.79
+     - 402
    * - slow
-     - -14.76
+     - -14.64
      - -14.30
-     - 18.41
-     - 18.55
-     - 0.15
-     - 239
+     - 18.38
+     - 18.51
+     - 0.13
+     - 0
+     - 0.86
+     - 465
    * - fast
-     - -10.17
+     - -18.29
      - -14.21
-     - 23.64
-     - 23.09
-     - 0.55
-     - 215
+     - 23.57
+     - 23.07
+     - 0.50
+     - -0.168
+     - 0.80
+     - 431
    * - slow_hot
-     - -11.92
+     - -17.82
      - -16.37
-     - 20.64
-     - 20.04
-     - 0.59
-     - 225
+     - 20.58
+     - 19.96
+     - 0.62
+     - -0.512
+     - 1.02
+     - 376
    * - fast_cold
-     - -14.86
+     - -15.43
      - -15.13
-     - 20.39
-     - 20.43
-     - 0.04
-     - 225
+     - 20.37
+     - 20.40
+     - 0.03
+     - -0.133
+     - 0.67
+     - 463
 
-The gain bench on the transistors takes about three minutes of each run. Every corner meets
-the iip3 row (at least -17 dBm) and the model_gain_match row (at most 1 dB).
+The transistor gain run takes 280 to 350 s of each wall time under that load (about 195 s
+on a quiet machine), the circuit's zero-IF run 47 to 63 s (35 s quiet) and the other block
+runs 32 to 53 s. On a quiet machine the bench takes 250 to 290 s a corner.
+
+The supply qualifier changed once more after these runs, without touching the signal
+path's bias lines. The supply run alone (benches/model_supply.sp with the current
+blocks/bias.sp and each corner's header) then gives vddok of 0.80, 0.87, 0.78, 1.00 and
+0.67 V at tt, slow, fast, slow_hot and fast_cold. The trip lies near 1.0 V only at slow_hot,
+where the output branch has the least room.
+
+The model_gain_match row (at most 1 dB) is met at every corner. The iip3 row (at least
+-17 dBm) is met at tt, slow and fast_cold and missed at fast and slow_hot.
+
+The transistor IIP3 of the record comes from the circuit before the new output common-mode
+reference, which lowered the outputs' rest level by 13 mV at fast and raised it by 10 mV at
+slow_hot. The load's cubic term gload3 rose with it from 0.27 to 2.06 uA/V^3 at fast and
+from 0.93 to 1.70 uA/V^3 at slow_hot, so at those two corners the model now reads 4.1 and
+1.5 dB under a record that no longer describes the circuit. The two-tone bench itself was
+rerun on the current circuit: the transistor deck that modelruns.receiver_deck writes from
+benches/two_tone.sp with the corner's header and netlist (rx_core extracted), run with
+``ngspice -b`` (about 21 minutes each under that load) and read with modelruns.iip3_of. It gives
+-16.86 dBm at fast and -17.42 dBm at slow_hot. Against those, the model reads 1.43 dB low
+at fast and 0.40 dB low at slow_hot, and the transistors themselves miss the iip3 row at
+slow_hot. The other three corners were not rerun on the transistors. The same bench on the
+circuit of the record (bias block of 05:52 UTC, same signal path and output common mode as the
+record's, build/signoff/model_new_C) read the figures below, with the zero-IF levels taken
+from means over two LO periods.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model IIP3 (dBm)
+     - Transistor IIP3 (dBm)
+     - Model gain (dB)
+     - Transistor gain (dB)
+     - dswing (1/V^2)
+   * - fast
+     - -14.33
+     - -14.21
+     - 23.63
+     - 23.09
+     - -0.110
+   * - slow_hot
+     - -16.65
+     - -16.37
+     - 19.84
+     - 20.04
+     - -0.511
+
+The slow_hot gain of that run is 0.8 dB low because the supply state was then 50 mV wide
+and vddok lies 60 mV under the corner's 1.08 V; the state is 10 mV wide since.
 
 5. Limitations
 --------------
 
-At tt, slow and fast_cold the model's IIP3 lies within 0.5 dB of the transistors'. At fast
-and slow_hot, where rhigh and MIM are at bcs and 85 C, it lies about 4 dB above them, and
-its gain 0.6 dB above. The static-LO runs do not show the missing term: the commutation adds
-no cubic term of its own over the LO waveform, and the output swing does not move the
-division. The loss lies between the pair and the common-gate stage, and is thought to come
-from the folding nodes' charge at each LO edge, which no run with the LO static reproduces.
-The iip3 row at those two corners is therefore judged on a model that is optimistic there,
-and the transistors' own two-tone runs are the reference.
+The model's cubic terms come from three kinds of run. The pair's gm3 and the division's
+div3 are static, the load's gload3 is a DC sweep at the outputs, and dswing is the loss that
+appears only with the LO running and the outputs free. With the outputs held by the reset
+switch, the zero-IF run gives the same cubic ratio as the static terms (-7.7 /V^2 against
+-8.9 /V^2 at slow_hot), so the loss follows the outputs' swing and not the LO edges alone.
+It grows where the common-gate devices and the folding sources have the least Vds room, at
+fast and slow_hot. The note Model: IIP3 optimistic at fast and slow_hot gives the runs
+that located it.
+
+The zero-IF run's steps are 50 ns long, against an output time constant of 19 ns at fast
+and slow_hot and up to 48 ns at slow. The settled levels carry a scatter of about 3 /V^2 in
+the cubic ratio at tt, and more at slow and fast_cold, where RL is near 260 kohm. dswing is
+kept at zero where the circuit's ratio lies above the model's, so the scatter cannot make
+the model less compressive than its static terms. At slow and fast_cold the reading of the
+circuit's ratio still moves by 20 to 30 % with the length of the means, and at fast it moved
+from -50 /V^2 to -80 /V^2 between means over two and three LO periods in the final run.
 
 The model passes DC from the RF pins to the pair, where the circuit's coupling capacitors
 and gate resistors block it below about 2 kHz, and it ignores the real part of the pins'
-admittance (about 26 uS at 400 MHz, through the gate resistors).
+admittance (about 26 uS at 400 MHz, through the gate resistors). Below vddok the whole
+baseband of the model is off, while the circuit's signal path works down to a lower supply
+than its qualifier's trip.

@@ -24,6 +24,7 @@ module ample_rx(rfp, rfn, lop, lon, outp, outn, rst, pd, biasok, vdd, vss);
 
     // ---- Commutation ---------------------------------------------------------------------
     parameter real wlo     = 0.1    from (0:inf);   // V, tanh width of V(lon) - V(lop)
+    parameter real dswing  = 0;                     // 1/V^2, commuted current against V(outp, outn)^2
 
     // ---- Load ----------------------------------------------------------------------------
     parameter real rload   = 100e3  from (0:inf);   // ohm, differential
@@ -43,6 +44,7 @@ module ample_rx(rfp, rfn, lop, lon, outp, outn, rst, pd, biasok, vdd, vss);
     // ---- Bias start-up -------------------------------------------------------------------
     parameter real tok     = 1e-9   from (0:inf);   // s, time constant of the BIASOK state
     parameter real tsettle = 1e-9   from (0:inf);   // s, time constant of the baseband after PD
+    parameter real tpd     = 1e-9   from (0:inf);   // s, both states after PD rises
     parameter real vddok   = 0      from [0:inf);   // V, supply under which BIASOK stays low
     parameter real rok     = 1e3    from (0:inf);   // ohm, BIASOK output resistance
 
@@ -53,16 +55,21 @@ module ample_rx(rfp, rfn, lop, lon, outp, outn, rst, pd, biasok, vdd, vss);
         supply    = V(vdd, vss);
         powerdown = 0.5 * (1 + tanh((V(pd, vss) - supply / 2) / vlogic));
         reset     = 0.5 * (1 + tanh((V(rst, vss) - supply / 2) / vlogic));
-        supplied  = 0.5 * (1 + tanh((supply - vddok) / vlogic));
+        // the qualifier's inverters square its trip, which can sit 60 mV under the supply
+        supplied  = 0.5 * (1 + tanh((supply - vddok) / 0.01));
 
         // bias state, BIASOK trips halfway
+        // PD's clamps empty the bias lines within nanoseconds, so a conductance switched in by
+        // PD discharges both states with tpd while they still rise with tok and tsettle.
         I(okstate, vss) <+ V(okstate, vss) - (1 - powerdown) * supplied;
+        I(okstate, vss) <+ powerdown * (tok / tpd) * V(okstate, vss);
         I(okstate, vss) <+ ddt(tok * V(okstate, vss));
         ready = (1 - powerdown) * supplied * 0.5 * (1 + tanh((V(okstate, vss) - 0.5) / 0.05));
         I(biasok, vss) <+ (V(biasok, vss) - ready * supply) / rok;
 
         // baseband settling, from PD falling
         I(settle, vss) <+ V(settle, vss) - (1 - powerdown) * supplied;
+        I(settle, vss) <+ powerdown * (tsettle / tpd) * V(settle, vss);
         I(settle, vss) <+ ddt(tsettle * V(settle, vss));
         active = V(settle, vss);
 
@@ -78,11 +85,12 @@ module ample_rx(rfp, rfn, lop, lon, outp, outn, rst, pd, biasok, vdd, vss);
         // folding-node division
         iquad = div * (ipair + div3 * ipair * ipair * ipair);
 
-        // commutation, LOP low passes the quad current straight
-        icommute = iquad * tanh(V(lon, lop) / wlo);
+        // commutation, LOP low passes the quad current straight; the share that reaches the
+        // load falls with the output swing
+        vod = V(outp, outn);
+        icommute = iquad * tanh(V(lon, lop) / wlo) * (1 + dswing * vod * vod);
 
         // load
-        vod = V(outp, outn);
         vcm = (V(outp, vss) + V(outn, vss)) / 2;
         I(outp, outn) <+ -icommute / 2 - active * vos / rload;
         I(outp, outn) <+ vod / rload + gload3 * vod * vod * vod;

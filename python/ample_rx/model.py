@@ -21,6 +21,7 @@ PARAMETERS = [
     ("div",     "1",     "quad over pair current at the LO frequency"),
     ("div3",    "1/A^2", "cubic term of the division in the pair current"),
     ("wlo",     "V",     "tanh width of the commutation in V(LON) - V(LOP)"),
+    ("dswing",  "1/V^2", "loss of the commuted current in the output swing squared"),
     ("rload",   "ohm",   "differential load resistance"),
     ("gload3",  "A/V^3", "cubic term of the load current"),
     ("cout",    "F",     "capacitance of each output to VSS"),
@@ -33,6 +34,7 @@ PARAMETERS = [
     ("iddpd",   "A",     "power-down supply current"),
     ("tok",     "s",     "time constant of the BIASOK state"),
     ("tsettle", "s",     "time constant of the baseband after PD falls"),
+    ("tpd",     "s",     "time constant of both states after PD rises"),
     ("vddok",   "V",     "supply under which BIASOK stays low"),
 ]
 
@@ -199,6 +201,75 @@ def fit_commutation(lo_difference, current):
     return width
 
 
+# ---- Zero IF -----------------------------------------------------------------------------
+
+LO_PERIOD = 1 / LO_FREQUENCY
+ZERO_IF_PHASES = (0.0, 120.0, 240.0)
+
+
+def settled_level(time, values, end, span):
+    """Level that a step settles to, from three means over span before end; a geometric
+    settling is extrapolated, anything else gives the last mean."""
+    time = np.asarray(time)
+    values = np.asarray(values)
+    means = []
+    for start in (end - 3 * span, end - 2 * span, end - span):
+        stop = start + span
+        inside = (time > start) & (time < stop)
+        if np.count_nonzero(inside) < 3 or start < time[0] or stop > time[-1]:
+            raise MeasureError(f"no samples between {start:.4g} s and {stop:.4g} s")
+        # whole LO periods exactly, so that the ripple drops out
+        edges = np.interp([start, stop], time, values)
+        grid = np.concatenate([[start], time[inside], [stop]])
+        trace = np.concatenate([[edges[0]], values[inside], [edges[1]]])
+        means.append(np.trapezoid(trace, grid) / span)
+    first, second = means[1] - means[0], means[2] - means[1]
+    if first == 0 or not 0 < second / first < 0.9:
+        return means[2]
+    ratio = second / first
+    return means[2] + second * ratio / (1 - ratio)
+
+
+def fit_zero_if(time, icos, isin, vod, first, step, count=6, span=3 * LO_PERIOD):
+    """Gain and cubic ratio c3/c1 (1/V^2 of the pin amplitude) of the output at zero IF, from
+    steps of a tone at the LO frequency: each amplitude at 0, 120 and 240 degrees."""
+    time = np.asarray(time)
+    if count % 3 or count < 6:
+        raise MeasureError("the zero-IF record needs three phases at two amplitudes or more")
+    if time[-1] < first + count * step - 1e-12:
+        raise MeasureError(f"the zero-IF record ends at {time[-1]:.4g} s, before its last step")
+    angles = np.radians(ZERO_IF_PHASES)
+    amplitudes, fundamentals = [], []
+    for group in range(count // 3):
+        levels, seen = [], []
+        for index in range(3):
+            end = first + (3 * group + index + 1) * step
+            middle = end - step / 2
+            inphase = float(np.interp(middle, time, icos))
+            quadrature = float(np.interp(middle, time, isin))
+            seen.append((math.hypot(inphase, quadrature),
+                         math.degrees(math.atan2(quadrature, inphase)) % 360))
+            levels.append(settled_level(time, vod, end, span))
+        amplitude = seen[0][0]
+        for (size, phase), wanted in zip(seen, ZERO_IF_PHASES):
+            turn = (phase - wanted + 180) % 360 - 180
+            if not amplitude > 0 or abs(size / amplitude - 1) > 0.01 or abs(turn) > 1:
+                raise MeasureError(f"zero-IF step at {size:.4g} V, {phase:.1f} degrees; "
+                                   f"{amplitude:.4g} V at {wanted:.0f} degrees expected")
+        fundamental = 2 / 3 * np.sum(np.array(levels) * np.exp(-1j * angles))
+        amplitudes.append(amplitude)
+        fundamentals.append(abs(fundamental))
+    amplitudes = np.array(amplitudes)
+    if np.ptp(amplitudes) < 0.5 * np.max(amplitudes):
+        raise MeasureError("the zero-IF amplitudes are too close for a cubic")
+    matrix = np.column_stack([np.ones(len(amplitudes)), amplitudes ** 2])
+    (linear, cubic), *_ = np.linalg.lstsq(matrix, np.array(fundamentals) / amplitudes,
+                                           rcond=None)
+    if not linear > 0:
+        raise MeasureError(f"zero-IF gain is {linear:.4g}, not positive")
+    return float(linear), float(cubic / linear)
+
+
 # ---- Load --------------------------------------------------------------------------------
 
 def fit_load(current, vod, vcm, swing):
@@ -268,34 +339,53 @@ def first_rise(time, values, level, after):
 
 
 def fit_release(time, pd, biasok, pair, supply_current, vdd):
-    """idd, iddpd, tok and tsettle from a PD release with the LO static."""
+    """idd, iddpd, tok, tsettle and tpd from a PD release and a later power-down, LO static."""
     time = np.asarray(time)
+    pd = np.asarray(pd)
+    pair = np.asarray(pair)
     falls = np.nonzero((pd[:-1] > vdd / 2) & (pd[1:] <= vdd / 2))[0]
-    if len(falls) != 1:
-        raise MeasureError(f"PD falls {len(falls)} times in the release record, once expected")
+    rises = np.nonzero((pd[:-1] <= vdd / 2) & (pd[1:] > vdd / 2))[0]
+    if len(falls) != 1 or len(rises) != 1 or rises[0] < falls[0]:
+        raise MeasureError(f"PD falls {len(falls)} and rises {len(rises)} times in the "
+                           "release record, once each in that order expected")
     released = float(time[falls[0] + 1])
-    if released - time[0] < 0.1e-6 or time[-1] - released < 1e-6:
-        raise MeasureError("the release record is too short on one side of PD falling")
+    stopped = float(time[rises[0] + 1])
+    if released - time[0] < 0.1e-6 or stopped - released < 1e-6 or time[-1] - stopped < 50e-9:
+        raise MeasureError("the release record is too short around PD falling or rising")
 
     before = time < released * 0.95
-    after = time > time[-1] - 0.5e-6
+    active = (time > stopped - 0.5e-6) & (time < stopped - 2e-9)
     iddpd = float(-np.mean(supply_current[before]))
-    idd = float(-np.mean(supply_current[after]))
+    idd = float(-np.mean(supply_current[active]))
     if not idd > 10 * max(iddpd, 1e-12):
         raise MeasureError(f"active supply current {idd:.4g} A is not above the "
                            f"power-down current {iddpd:.4g} A")
 
-    ready = first_rise(time, biasok, vdd / 2, released)
-    final = float(np.mean(pair[after]))
+    final = float(np.mean(pair[active]))
     if not final > 0:
         raise MeasureError("the pair carries no current after the release")
-    settled = first_rise(time, pair, (1 - math.exp(-1)) * final, released)
+    # the pair starts to fall while PD is still on its way up
+    window = time < stopped - 5e-9
+    ready = first_rise(time[window], biasok[window], vdd / 2, released)
+    settled = first_rise(time[window], pair[window], (1 - math.exp(-1)) * final, released)
     tok = (ready - released) / math.log(2)
     tsettle = settled - released
     if not tok > 0 or not tsettle > 0:
         raise MeasureError(f"BIASOK at {ready:.4g} s and the pair at 63 % at {settled:.4g} s "
                            f"after PD fell at {released:.4g} s: no positive time constants")
-    return idd, iddpd, tok, tsettle
+
+    # the clamps' displacement current swings the pair's current negative, so count from
+    # PD rising until its magnitude stays under 1/e
+    late = time >= stopped
+    outside = late & (np.abs(pair) > math.exp(-1) * final)
+    if outside[-1]:
+        raise MeasureError("the pair still carries current at the end of the power-down")
+    last = np.nonzero(outside)[0]
+    tpd = float(time[last[-1] + 1]) - stopped if len(last) else float(time[late][0]) - stopped
+    if not 0 < tpd < 20e-9:
+        raise MeasureError(f"the pair's current takes {tpd:.4g} s to fall after PD rises, "
+                           "not the clamps' few nanoseconds")
+    return idd, iddpd, tok, tsettle, tpd
 
 
 def fit_supply_threshold(supply, biasok):

@@ -41,6 +41,11 @@ TWO_TONE_WINDOW = (0.5e-6, 4.5e-6)
 # the load's fit window, past the outputs' swing in the two-tone and gain benches
 LOAD_SWING = 0.2
 
+# zero-IF run: 10 ns with the LO alone, then six 50 ns steps (benches/model_zero_if.sp)
+ZERO_IF_FIRST = 10e-9
+ZERO_IF_STEP = 50e-9
+ZERO_IF_MODEL_STEP = "5p"     # the model's sharp edges need a finer step than the circuit
+
 RF = ("v(rfp)", "v(rfn)")
 OUT = ("v(outp)", "v(outn)")
 
@@ -195,15 +200,94 @@ def powerdown_parameters(log, rload):
 def release_parameters(folder, vdd):
     record = model.read_table(Path(folder) / "release.txt",
                               ["v(pd)", "v(biasok)", "i(vdd)", "i(v.xdut.vpair)"])
-    idd, iddpd, tok, tsettle = model.fit_release(
+    idd, iddpd, tok, tsettle, tpd = model.fit_release(
         record.scale, record["v(pd)"], record["v(biasok)"], record["i(v.xdut.vpair)"],
         record["i(vdd)"], vdd)
-    return dict(idd=idd, iddpd=iddpd, tok=tok, tsettle=tsettle)
+    return dict(idd=idd, iddpd=iddpd, tok=tok, tsettle=tsettle, tpd=tpd)
 
 
 def supply_parameters(folder):
     record = model.read_table(Path(folder) / "supply.txt", ["v(vdd)", "v(biasok)"])
     return dict(vddok=model.fit_supply_threshold(record["v(vdd)"], record["v(biasok)"]))
+
+
+def zero_if_of(path):
+    record = model.read_table(path, ["v(icos)", "v(isin)", "v(outp)", "v(outn)"])
+    return model.fit_zero_if(record.scale, record["v(icos)"], record["v(isin)"],
+                             record["v(outp)"] - record["v(outn)"], ZERO_IF_FIRST,
+                             ZERO_IF_STEP)
+
+
+def model_block_deck(text, card):
+    """The zero-IF block deck around the model: the circuit and its gate-bias sources are
+    replaced by the model's instance, and the time step is refined."""
+    lines = text.splitlines()
+    opened = [index for index, line in enumerate(lines)
+              if re.match(r"^\.subckt\s+rx_analog_gb\s", line, re.IGNORECASE)]
+    closed = [index for index, line in enumerate(lines)
+              if re.match(r"^\.ends\s+rx_analog_gb\s*$", line, re.IGNORECASE)]
+    instances = [index for index, line in enumerate(lines)
+                 if re.match(r"^x\S*\s.*\srx_analog_gb\s*$", line, re.IGNORECASE)]
+    biases = [index for index, line in enumerate(lines)
+              if re.match(r"^vgb[pn]\s", line, re.IGNORECASE)]
+    runs = [index for index, line in enumerate(lines)
+            if re.match(r"^tran\s+\S+\s+\S+\s+0\s+\S+\s*$", line, re.IGNORECASE)]
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    for what, found, wanted in (("subcircuit", opened, 1), ("subcircuit end", closed, 1),
+                                ("receiver instance", instances, 1),
+                                ("gate-bias source", biases, 2), ("tran", runs, 1),
+                                (".control", controls, 1)):
+        if len(found) != wanted:
+            raise MeasureError(f"zero-IF deck: {len(found)} {what} lines, {wanted} expected")
+
+    nets = lines[instances[0]].split()[1:12]
+    lines[instances[0]] = " ".join(["Ndut"] + nets + [MODEL_NAME])
+    words = lines[runs[0]].split()
+    lines[runs[0]] = " ".join(words[:-1] + [ZERO_IF_MODEL_STEP])
+    lines.insert(controls[0] + 1, f"pre_osdi {OSDI}")
+    drop = set(range(opened[0], closed[0] + 1)) | set(biases)
+    kept = [line for index, line in enumerate(lines) if index not in drop]
+    return "\n".join(kept[:1] + [f".include {Path(card).resolve()}"] + kept[1:]) + "\n"
+
+
+def model_zero_if(header, folder, values, dswing):
+    """Gain and cubic ratio of the model in the zero-IF block deck, with dswing set."""
+    if not OSDI.is_file() or OSDI.stat().st_mtime < VERILOG_A.stat().st_mtime:
+        raise MeasureError(f"{OSDI} is missing or older than {VERILOG_A}; run make model")
+    folder = Path(folder)
+    tag = "zero_if_model"
+    card = folder / f"{tag}_card.sp"
+    card.write_text(model.model_card(dict(values, dswing=dswing), MODEL_NAME))
+    text = (BENCHES / "model_zero_if.sp").read_text().replace("zero_if.txt", f"{tag}.txt")
+    deck = folder / f"{tag}.sp"
+    deck.write_text(complete(model_block_deck(text, card), header, []))
+    simulate(deck, deck.with_suffix(".log"))
+    return zero_if_of(folder / f"{tag}.txt")
+
+
+def swing_parameters(header, folder, values):
+    """dswing, so that the model's zero-IF cubic ratio meets the circuit's."""
+    _, target = zero_if_of(Path(folder) / "zero_if.txt")
+    gain, plain = model_zero_if(header, folder, values, 0.0)
+
+    # dswing stands for a loss, so an excess of the circuit's cubic over the model's
+    # (expansion, within the run's scatter at the cool corners) leaves it at zero
+    if target >= plain:
+        return dict(dswing=0.0)
+
+    # the load turns dswing into a cubic of 3/4 dswing G^2 at the pins; one secant step
+    # takes up what the output pole and the load's own cubic leave
+    guess = 4 / 3 * (target - plain) / gain ** 2
+    _, moved = model_zero_if(header, folder, values, guess)
+    if abs(moved - plain) < 0.1 * abs(target - plain):
+        raise MeasureError(f"dswing={guess:.4g} moves the model's zero-IF cubic from "
+                           f"{plain:.4g} only to {moved:.4g} /V^2")
+    dswing = guess * (target - plain) / (moved - plain)
+    _, reached = model_zero_if(header, folder, values, dswing)
+    if abs(reached - target) > 0.05 * abs(target) + 1:
+        raise MeasureError(f"the model's zero-IF cubic is {reached:.4g} /V^2, the circuit's "
+                           f"{target:.4g} /V^2")
+    return dict(dswing=dswing)
 
 
 def model_parameters(header, netlist, folder):
@@ -229,6 +313,8 @@ def model_parameters(header, netlist, folder):
     values.update(release_parameters(folder, vdd))
     block_run("supply", header, netlist, folder)
     values.update(supply_parameters(folder))
+    block_run("zero_if", header, netlist, folder)
+    values.update(swing_parameters(header, folder, values))
 
     card = ["* Model card of rx_analog, written by python3 -m ample_rx model-params",
             model.model_card(values, MODEL_NAME)]

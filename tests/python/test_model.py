@@ -150,29 +150,111 @@ def test_parallel_part():
         model.parallel_part(200e3, 185e3)
 
 
+# ---- Zero IF -----------------------------------------------------------------------------
+
+def zero_if_record(gain=10.0, cubic=-80.0, phase=-110.0, tau=12e-9, amplitudes=(4e-3, 13e-3),
+                   first=10e-9, step=50e-9):
+    """Output levels g (x + cubic x^3) of x = A cos(angle - phase), settling with tau, with
+    an offset, the LO's third harmonic and a ripple at the LO frequency on top."""
+    time = np.linspace(0, first + 6 * step, 62001)
+    icos = np.zeros_like(time)
+    isin = np.zeros_like(time)
+    vod = np.full_like(time, 3e-3)
+    level = 3e-3
+    for index in range(6):
+        amplitude = amplitudes[index // 3]
+        angle = math.radians(120 * (index % 3))
+        start = first + index * step
+        inside = (time >= start) & (time < start + step + 1e-15)
+        icos[inside] = amplitude * math.cos(angle)
+        isin[inside] = amplitude * math.sin(angle)
+        x = amplitude * math.cos(angle - math.radians(phase))
+        target = 3e-3 + gain * (x + cubic * x ** 3) + 0.5 * cubic * amplitude ** 3 * math.cos(
+            3 * angle)
+        vod[inside] = target + (level - target) * np.exp(-(time[inside] - start) / tau)
+        level = target
+    vod += 2e-3 * np.sin(2 * np.pi * 400e6 * time)
+    return time, icos, isin, vod, first, step
+
+
+def test_zero_if_gives_gain_and_three_quarters_of_the_cubic():
+    gain, ratio = model.fit_zero_if(*zero_if_record())
+    assert gain == pytest.approx(10.0, rel=0.005)
+    assert ratio == pytest.approx(0.75 * -80.0, rel=0.05)
+
+
+def test_zero_if_cubic_twice_as_large_and_expanding_shows():
+    _, ratio = model.fit_zero_if(*zero_if_record(cubic=-160.0))
+    assert ratio == pytest.approx(-120.0, rel=0.05)
+    _, ratio = model.fit_zero_if(*zero_if_record(cubic=80.0))
+    assert ratio == pytest.approx(60.0, rel=0.05)
+
+
+def test_zero_if_with_swapped_phases_fails():
+    time, icos, isin, vod, first, step = zero_if_record()
+    with pytest.raises(MeasureError, match="degrees"):
+        model.fit_zero_if(time, icos, -isin, vod, first, step)
+
+
+def test_zero_if_short_record_fails():
+    time, icos, isin, vod, first, step = zero_if_record()
+    keep = time < first + 5 * step
+    with pytest.raises(MeasureError, match="before its last step"):
+        model.fit_zero_if(time[keep], icos[keep], isin[keep], vod[keep], first, step)
+
+
+def test_settled_level_extrapolates_a_geometric_settling():
+    time = np.linspace(0, 50e-9, 5001)
+    values = 1.0 - 0.5 * np.exp(-time / 15e-9)
+    assert model.settled_level(time, values, 50e-9, 5e-9) == pytest.approx(1.0, abs=1e-3)
+
+
 # ---- Start-up ----------------------------------------------------------------------------
 
-def release_record(vdd=1.2, release=0.2e-6, ready=0.35e-6, tau=0.3e-6):
-    time = np.linspace(0, 4e-6, 4001)
-    pd = np.where(time < release, vdd, 0.0)
-    biasok = np.where(time < ready, 0.0, vdd)
+def release_record(vdd=1.2, release=0.2e-6, ready=0.35e-6, tau=0.3e-6, stop=3.8e-6,
+                   fall=1.5e-9):
+    time = np.concatenate([np.linspace(0, stop, 3801), stop + np.linspace(0.1e-9, 0.2e-6, 2000)])
+    off = (time < release) | (time >= stop)
+    pd = np.where(off, vdd, 0.0)
+    biasok = np.where((time < ready) | (time >= stop), 0.0, vdd)
     pair = np.where(time < release, 0.0, 36e-6 * (1 - np.exp(-(time - release) / tau)))
-    supply = np.where(time < release, -1e-9, -88e-6)
+    pair = np.where(time >= stop, pair * np.exp(-np.clip(time - stop, 0, None) / fall), pair)
+    supply = np.where(off, -1e-9, -88e-6)
     return time, pd, biasok, pair, supply, vdd
 
 
 def test_release_gives_currents_and_time_constants():
-    idd, iddpd, tok, tsettle = model.fit_release(*release_record())
+    idd, iddpd, tok, tsettle, tpd = model.fit_release(*release_record())
     assert idd == pytest.approx(88e-6, rel=1e-3)
     assert iddpd == pytest.approx(1e-9, rel=1e-3)
     assert tok == pytest.approx(0.15e-6 / math.log(2), rel=0.02)
     assert tsettle == pytest.approx(0.3e-6, rel=0.02)
+    assert tpd == pytest.approx(1.5e-9, rel=0.1)
+
+
+def test_powerdown_counts_a_negative_swing():
+    # the clamps' displacement current drives the pair's current negative first
+    time, pd, biasok, pair, supply, vdd = release_record()
+    late = time >= 3.8e-6
+    pair = np.where(late, -0.6 * 36e-6 * np.exp(-np.clip(time - 3.8e-6, 0, None) / 3e-9),
+                    pair)
+    tpd = model.fit_release(time, pd, biasok, pair, supply, vdd)[4]
+    assert tpd == pytest.approx(3e-9 * math.log(0.6 * math.e), rel=0.1)
 
 
 def test_release_without_biasok_fails():
     time, pd, biasok, pair, supply, vdd = release_record()
     with pytest.raises(MeasureError, match="below"):
         model.fit_release(time, pd, 0 * biasok, pair, supply, vdd)
+
+
+def test_release_without_powerdown_fails():
+    time, pd, biasok, pair, supply, vdd = release_record()
+    late = time >= 3.8e-6
+    with pytest.raises(MeasureError, match="rises 0 times"):
+        model.fit_release(time, np.where(late, 0.0, pd), biasok, pair, supply, vdd)
+    with pytest.raises(MeasureError, match="end of the power-down"):
+        model.fit_release(time, pd, biasok, np.where(late, 36e-6, pair), supply, vdd)
 
 
 def test_supply_threshold_is_where_biasok_rises():

@@ -14,7 +14,7 @@ from ample_rx.errors import MeasureError
 from test_bench_copies import RX_ANALOG, differences
 
 ROOT = Path(__file__).resolve().parents[2]
-BLOCK_DECKS = ["linearity", "commutation", "load", "release"]
+BLOCK_DECKS = ["linearity", "commutation", "load", "release", "zero_if"]
 
 # rx_core's gate-bias and VSS pins, the common-gate pins and the ammeters between them
 RENAMES = {("xcore", 2): "gbp", ("xcore", 3): "gbn", ("xcore", 12): "vssc",
@@ -118,6 +118,27 @@ def test_deck_with_two_receivers_fails(tmp_path):
     with pytest.raises(MeasureError, match="2 rx_analog instance"):
         modelruns.receiver_deck(deck, header(tmp_path), "gain.txt", "transistor",
                                 tmp_path / "cells.sp")
+
+
+def test_zero_if_model_deck_replaces_the_circuit(tmp_path, monkeypatch):
+    monkeypatch.setattr(modelruns, "OSDI", tmp_path / "ample_rx.osdi")
+    source = (ROOT / "benches" / "model_zero_if.sp").read_text()
+    text = modelruns.model_block_deck(source, tmp_path / "card.sp")
+    lines = text.splitlines()
+    assert lines[0] == source.splitlines()[0]
+    assert lines[1] == f".include {(tmp_path / 'card.sp').resolve()}"
+    assert "rx_analog_gb" not in text and "VGBP" not in text and "VGBN" not in text
+    assert "Ndut rfp rfn lop lon outp outn rst pd biasok vdd 0 rxmodel" in lines
+    assert f"pre_osdi {tmp_path / 'ample_rx.osdi'}" in lines
+    assert "tran 10p 310n 0 5p" in lines
+
+
+def test_zero_if_deck_with_two_receivers_fails(tmp_path):
+    source = (ROOT / "benches" / "model_zero_if.sp").read_text()
+    line = next(line for line in source.splitlines() if line.startswith("Xdut"))
+    twice = source.replace(line, line + "\n" + line.replace("Xdut", "Xdut2"), 1)
+    with pytest.raises(MeasureError, match="2 receiver instance"):
+        modelruns.model_block_deck(twice, tmp_path / "card.sp")
 
 
 # ---- Command line ------------------------------------------------------------------------
