@@ -55,10 +55,39 @@ XMS   vgn    sense su_top VDD sg13_lv_pmos w=0.3u  l=1u        $ start-up inject
 * ------------------------------------------------------------------------------
 XOKP1 senseb sense VDD    VDD sg13_lv_pmos w=0.3u  l=0.2u      $ logic
 XOKN1 senseb sense VSS    VSS sg13_lv_nmos w=0.15u l=0.2u      $ logic
-XOKP2 nor1   senseb VDD   VDD sg13_lv_pmos w=0.6u  l=0.2u      $ NOR, series PMOS
-XOKP3 BIASOK PD    nor1   VDD sg13_lv_pmos w=0.6u  l=0.2u      $ NOR, series PMOS
+XOKP2 nor1   senseb VDD   VDD sg13_lv_pmos w=0.9u  l=0.2u      $ NOR, three PMOS in series
+XOKP4 nor2   lack  nor1   VDD sg13_lv_pmos w=0.9u  l=0.2u      $ NOR, series PMOS
+XOKP3 BIASOK PD    nor2   VDD sg13_lv_pmos w=0.9u  l=0.2u      $ NOR, series PMOS
 XOKN2 BIASOK senseb VSS   VSS sg13_lv_nmos w=0.15u l=0.2u      $ NOR
+XOKN4 BIASOK lack  VSS    VSS sg13_lv_nmos w=0.15u l=0.2u      $ NOR
 XOKN3 BIASOK PD    VSS    VSS sg13_lv_nmos w=0.15u l=0.2u      $ NOR
+
+* ------------------------------------------------------------------------------
+* Supply qualifier
+* ------------------------------------------------------------------------------
+* A PMOS diode on an NMOS diode conducts only once the supply exceeds their two
+* gate voltages, and its current then rises by a decade in about 0.15 V, so the
+* trip moves with the two thresholds alone and little with mismatch. Two
+* folding-source quarter fingers limit the chain's current, its NMOS diode is
+* mirrored 1:1 onto short against one reference quarter finger, and short
+* falls once the chain carries half the limit. No loop closes, so the detector
+* has one operating point. PD holds short at VDD, so BIASOK cannot pulse at
+* release.
+XSWR  pr    PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
+XMPR  tc    VBP   pr    VDD sg13_lv_pmos w=0.92u l=1u   ng=2   $ two quarter folding-source fingers, the chain's limit
+XMCP  ac    ac    tc    VDD sg13_lv_pmos w=0.46u l=1u          $ chain PMOS diode, quarter finger
+XMCN  ac    ac    VSS   VSS sg13_lv_nmos w=0.9u  l=2u   ng=3   $ chain NMOS diode, area for matching
+XMCM  short ac    VSS   VSS sg13_lv_nmos w=0.9u  l=2u   ng=3   $ mirror, 1:1
+
+XSWQ  pq    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
+XMPQ  short VBP   pq    VDD sg13_lv_pmos w=0.46u l=1u          $ reference, quarter folding-source finger
+XCLQ  short PDB   VDD   VDD sg13_lv_pmos w=0.3u  l=0.13u       $ holds short high in PD
+
+* Two inverters square the slow edge of short during a slow supply ramp
+XSHP1 shortb short VDD  VDD sg13_lv_pmos w=0.3u  l=0.2u        $ logic
+XSHN1 shortb short VSS  VSS sg13_lv_nmos w=0.15u l=0.2u        $ logic
+XSHP2 lack  shortb VDD  VDD sg13_lv_pmos w=0.3u  l=0.2u        $ logic
+XSHN2 lack  shortb VSS  VSS sg13_lv_nmos w=0.15u l=0.2u        $ logic
 
 * ------------------------------------------------------------------------------
 * Input stack references
@@ -118,11 +147,14 @@ XMFS  VCMI  VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ 1.1 uA output s
 * s replicates the sinks' drain node on a fixed-sink self-cascode pair. VBNC is
 * a sink-cascode diode standing on s, and VCMO a sink-cascode self-cascode pair
 * on s, so the outputs rest one cascode saturation voltage plus margin above
-* the sinks' drain.
+* the sinks' drain. The triode devices under XMD5 and XMD7 are shorter than
+* their diodes, because then their drop rises at the cold, low-current corners,
+* where the stack has the least margin, while VCMO at 85 C stays low enough for
+* the headroom and the load's linearity.
 XSW5  p5    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
 XMP5  g5    VBP   p5    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
 XMD5  g5    g5    s     VSS sg13_lv_nmos w=2.25u l=8u          $ fixed-sink diode, half finger
-XMT5  s     g5    VSS   VSS sg13_lv_nmos w=3u    l=8u          $ triode, carries 3.25 IA; W sets the sinks' margin
+XMT5  s     g5    VSS   VSS sg13_lv_nmos w=0.345u l=0.5u       $ triode, carries 3.25 IA; short under the 8 um diode, so s rises at the cold corners; W sets the sinks' margin
 
 XSWD  pbnc  PD    VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u       $ PD switch, 2.25 uA
 XMPD  VBNC  VBP   pbnc  VDD sg13_lv_pmos w=1.85u l=1u          $ one folding-source finger
@@ -131,9 +163,9 @@ XMD   VBNC  VBNC  s     VSS sg13_lv_nmos w=1.72u l=0.5u        $ sink-cascode di
 XSWO  pcmo  PD    VDD   VDD sg13_lv_pmos w=9u    l=0.13u       $ PD switch, 4.5 uA
 XMPO  g7    VBP   pcmo  VDD sg13_lv_pmos w=3.7u  l=1u   ng=2   $ two folding-source fingers
 XMD7  g7    g7    VCMO  VSS sg13_lv_nmos w=3.44u l=0.5u        $ sink-cascode diode, two units; area sets VCMO's mismatch
-XMT7  VCMO  g7    s7a   VSS sg13_lv_nmos w=1u    l=0.5u        $ triode, three in series; W sets the cascodes' margin
-XMT7B s7a   g7    s7b   VSS sg13_lv_nmos w=1u    l=0.5u        $ triode
-XMT7C s7b   g7    s     VSS sg13_lv_nmos w=1u    l=0.5u        $ triode
+XMT7  VCMO  g7    s7a   VSS sg13_lv_nmos w=0.95u l=0.25u       $ triode, three in series; shorter than the diode, so its drop grows at the cold corners; W sets the cascodes' margin
+XMT7B s7a   g7    s7b   VSS sg13_lv_nmos w=0.95u l=0.25u       $ triode
+XMT7C s7b   g7    s     VSS sg13_lv_nmos w=0.95u l=0.25u       $ triode
 
 * VBN: one fixed-sink finger under a sink-cascode unit gated by VBNC
 XSWN  pbn   PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA

@@ -7,8 +7,8 @@ AMPLE-RX Design Review Record
 
 The plan was reviewed before design work started, against the specification's requirements
 and conditions. Each finding below is a failing case that was shown, with its severity, the
-fix that went into the plan and the test or run that now covers it. A run named as planned
-does not exist yet and stands in ``signoff/pending``.
+fix that went into the plan and the test or run that now covers it. A finding whose case
+still fails stands in ``signoff/pending`` with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -35,15 +35,19 @@ does not exist yet and stands in ``signoff/pending``.
        triode. The headroom row ran at slow only.
      - Folding sources and sinks in moderate inversion with more area; output common mode from
        a replica of the sink stack; headroom row also at fast and 1.08 V.
-     - headroom bench (slow, fast at 1.08 V); crossing runs planned
+     - headroom bench (slow, fast, slow_hot, fast_cold at 1.08 V); crossing runs (record
+       Crossing Corners)
    * - R3
      - major
      - The quad-path impedance moves with the signal current against the folding-node
        capacitance, which limits IIP3 to about -20 dBm, while a model with a constant division
        would report -13 dBm.
      - Currents rebalanced (18 uA a side in the pair, 16 uA through the quad), folding node
-       kept small, model division dependent on the branch current.
-     - model bench (iip3, model_gain_match) and a two-tone transistor run, both planned
+       kept small, model division dependent on the branch current, and a swing term of the
+       commuted current from a zero-IF block run with the LO running (Behavioural Model,
+       section 2).
+     - model bench (rows iip3, model_gain_match); two-tone transistor make target at every
+       locked corner, set beside the model's figures in the datasheet
    * - R4
      - major
      - Thirty long offset transients at every corner exceed the CI time.
@@ -54,8 +58,10 @@ does not exist yet and stands in ``signoff/pending``.
      - A supply ramp with PD low leaves the sequencer's flip-flops in arbitrary states, so
        READY can stand high while the bias is off.
      - The sequencer is held in reset while PD is high or BIASOK is low.
-     - logic bench reset test (BIASOK low at time zero from unknown states) and the planted
-       fault sequencer_reset_without_biasok; a macro supply ramp on the gate netlist is planned
+     - logic bench reset test (BIASOK low at time zero from unknown states), the RTL under
+       d_cosim around the model (four PD releases, a PD pulse during the count), the planted
+       fault sequencer_reset_without_biasok; macro supply ramp on the gate netlist (make
+       macro_supply_ramp, record Supply Ramp of the Macro)
    * - R6
      - major
      - A start-up bench that compares the bias with its own final value passes a multiplier
@@ -103,7 +109,8 @@ does not exist yet and stands in ``signoff/pending``.
      - rx_core has one gate-bias pin per side (GBP, GBN), joined to VCMI in rx_analog. The
        model runs will apply the offset between them with RST high and take the current
        through the reset switch.
-     - model bench, planned
+     - model bench (benches/model_linearity.sp: offset between GBP and GBN, RST high,
+       current through the reset switch)
 
 3. Review of the first cut
 ==========================
@@ -174,8 +181,13 @@ the corners slow_hot and fast_cold, and no limit was eased. Each fix has a note 
    * - C7
      - minor
      - During a 10 ms supply ramp with PD low READY rose before the signal path had headroom.
-     - BIASOK also qualified by a supply or headroom detector (planned).
-     - macro supply ramp, planned (signoff/pending)
+     - BIASOK is also qualified by a supply qualifier in the bias (a folding-source replica
+       into a diode chain, compared with a reference finger). It trips at 0.67 V to 1.00 V
+       over the locked corners, above the working supply only at slow_hot: the static-LO gain
+       has no headroom knee, because the multiplier's current follows the supply. Three
+       qualifier designs are recorded; a multiplier whose current does not follow the supply
+       was not tried. Open, in signoff/pending.
+     - make macro_supply_ramp (record Supply Ramp of the Macro), failures listed there
    * - C8
      - minor
      - The bias held a 20 kohm resistor only for the bench's reading, and the cmfb bench kept

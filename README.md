@@ -88,12 +88,12 @@ netlist and its co-simulation image).
 | `make bench BENCH=gain CORNER=slow` | Runs one bench at one corner while designing |
 | `make tables` | Rewrites the datasheet's tables and the results above from the sign-off run in build/signoff/ample_rx; fails, naming each record, when one is missing |
 | `make plots` | Redraws the datasheet's plots from the same run, the two-tone records and the drawn layout; fails for each plot whose record is missing |
-| `python3 doc/operating_points.py` | Rewrites the datasheet's operating points from the runs of `tools/two_tone.py --margins --with-core` |
 | `make layout` | Draws rx_core into build/gds/rx_core.gds (`make layout-image` redraws its picture alone) |
 | `make survey` | Releases PD at 90 corner combinations and records the result (PD-Release Survey) |
 | `make two_tone` | Two-tone IIP3 of the transistors at every locked corner, recorded (Two-Tone Intercept of the Transistors) |
 | `make two_tone_stages` | IIP3 referred to the input at each tap of the signal path, at fast |
-| `make margins` | Vds - Vdsat of every device outside the core at every locked corner |
+| `make margins` | Drain current, gm and Vds - Vdsat of every device at every locked corner (core from its schematic), for the datasheet's operating points |
+| `make macro_supply_ramp` | Ramps the macro's supply with PD low and judges READY against a working signal path, recorded (Supply Ramp of the Macro) |
 | `make crossings` | Each block's shortest bench at the crossing corners, recorded (Crossing Corners) |
 
 ## 4. Layout of the repository

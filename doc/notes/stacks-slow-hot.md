@@ -41,7 +41,10 @@ this table) are:
 The widths of the triode devices under the sink-stack replicas set how the stack's room is
 shared: XMT5 (3 um) places s, and so the fixed sinks' drain, and the XMT7 stack (1 um each)
 places VCMO above s, and so the cascodes' margin. They were chosen with these margin runs so
-that the two shares are even at fast_cold, the corner with the least room.
+that the two shares are even at fast_cold, the corner with the least room. Both were
+later redrawn at short lengths, whose drop grows at the cold corners, to meet the sink margin
+under mismatch at slow and fast_cold; the note on the sink margin under mismatch gives the
+sizes and runs, and the figures above are those of the earlier sizing.
 
 ## 4. Open
 
