@@ -218,123 +218,85 @@ each, 0.5 us of settling and a 4 us record), the gain bench's circuit around the
 other blocks schematic). It prints the model's IIP3 as iip3_dbm and the absolute difference
 of the two gains as gain_error_db.
 
-The table gives the figures of ``signoff sim signoff/ample_rx.toml model --corner C --out
-build/signoff/model_final_C`` at every locked corner, beside the transistors' two-tone IIP3
-of the record Two-Tone Intercept of the Transistors, section 2. The working copy held
-revision 8d1191c with the bias block's supply qualifier and its new output common-mode
-reference (blocks/bias.sp as last changed at 06:20 UTC), and up to three corners ran at once
-on an 8-core machine that carried about eight other simulations.
+The table gives the model bench's figures from the sign-off run inside .ci/run on a clean
+clone of revision 28b4051 (rx_core extracted, the other blocks schematic), beside the
+transistors' two-tone IIP3. The column Record holds the record Two-Tone Intercept of the
+Transistors, section 2, which was made on an earlier circuit (revision 9b8ad2b: the output
+stack references before their triode devices were shortened, and no supply qualifier). The
+column Rerun holds the two-tone bench on this revision's circuit, run alone with
+``signoff sim signoff/scratch_two_tone.toml two_tone --corner slow_hot``; the other corners
+were not rerun on it.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model IIP3 (dBm)
-     - Transistor IIP3 (dBm)
+     - Transistor IIP3, record (dBm)
+     - Transistor IIP3, rerun (dBm)
      - Model gain (dB)
      - Transistor gain (dB)
      - Gain error (dB)
      - dswing (1/V^2)
      - vddok (V)
-     - Wall time (s)
    * - tt
-     - -12.17
+     - -11.75
      - -12.11
-     - 21.86
-     - 21.67
+     - not run
+     - 21.87
+     - 21.69
      - 0.19
-     - 0
-     - 0.79
-     - 402
-   * - slow
-     - -14.64
-     - -14.30
-     - 18.38
-     - 18.51
-     - 0.13
-     - 0
-     - 0.86
-     - 465
-   * - fast
-     - -18.29
-     - -14.21
-     - 23.57
-     - 23.07
-     - 0.50
-     - -0.168
+     - -0.008
      - 0.80
-     - 431
-   * - slow_hot
-     - -17.82
-     - -16.37
-     - 20.58
-     - 19.96
-     - 0.62
-     - -0.512
-     - 1.02
-     - 376
-   * - fast_cold
-     - -15.43
-     - -15.13
-     - 20.37
-     - 20.40
-     - 0.03
-     - -0.133
-     - 0.67
-     - 463
-
-The transistor gain run takes 280 to 350 s of each wall time under that load (about 195 s
-on a quiet machine), the circuit's zero-IF run 47 to 63 s (35 s quiet) and the other block
-runs 32 to 53 s. On a quiet machine the bench takes 250 to 290 s a corner.
-
-The supply qualifier changed once more after these runs, without touching the signal
-path's bias lines. The supply run alone (benches/model_supply.sp with the current
-blocks/bias.sp and each corner's header) then gives vddok of 0.80, 0.87, 0.78, 1.00 and
-0.67 V at tt, slow, fast, slow_hot and fast_cold. The trip lies near 1.0 V only at slow_hot,
-where the output branch has the least room.
-
-The model_gain_match row (at most 1 dB) is met at every corner. The iip3 row (at least
--17 dBm) is met at tt, slow and fast_cold and missed at fast and slow_hot.
-
-The transistor IIP3 of the record comes from the circuit before the new output common-mode
-reference, which lowered the outputs' rest level by 13 mV at fast and raised it by 10 mV at
-slow_hot. The load's cubic term gload3 rose with it from 0.27 to 2.06 uA/V^3 at fast and
-from 0.93 to 1.70 uA/V^3 at slow_hot, so at those two corners the model now reads 4.1 and
-1.5 dB under a record that no longer describes the circuit. The two-tone bench itself was
-rerun on the current circuit: the transistor deck that modelruns.receiver_deck writes from
-benches/two_tone.sp with the corner's header and netlist (rx_core extracted), run with
-``ngspice -b`` (about 21 minutes each under that load) and read with modelruns.iip3_of. It gives
--16.86 dBm at fast and -17.42 dBm at slow_hot. Against those, the model reads 1.43 dB low
-at fast and 0.40 dB low at slow_hot, and the transistors themselves miss the iip3 row at
-slow_hot. The other three corners were not rerun on the transistors. The same bench on the
-circuit of the record (bias block of 05:52 UTC, same signal path and output common mode as the
-record's, build/signoff/model_new_C) read the figures below, with the zero-IF levels taken
-from means over two LO periods.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Model IIP3 (dBm)
-     - Transistor IIP3 (dBm)
-     - Model gain (dB)
-     - Transistor gain (dB)
-     - dswing (1/V^2)
+   * - slow
+     - -14.68
+     - -14.30
+     - not run
+     - 18.35
+     - 18.47
+     - 0.12
+     - -0.005
+     - 0.87
    * - fast
-     - -14.33
+     - -13.88
      - -14.21
-     - 23.63
-     - 23.09
-     - -0.110
+     - not run
+     - 23.66
+     - 23.26
+     - 0.40
+     - -0.097
+     - 0.78
    * - slow_hot
-     - -16.65
+     - -16.52
      - -16.37
-     - 19.84
-     - 20.04
-     - -0.511
+     - -16.05
+     - 20.62
+     - 20.07
+     - 0.55
+     - -0.397
+     - 1.00
+   * - fast_cold
+     - -14.08
+     - -15.13
+     - not run
+     - 20.39
+     - 20.42
+     - 0.03
+     - 0
+     - 0.67
 
-The slow_hot gain of that run is 0.8 dB low because the supply state was then 50 mV wide
-and vddok lies 60 mV under the corner's 1.08 V; the state is 10 mV wide since.
+The iip3 row (at least -17 dBm) is met at every corner, with 0.52 dB to spare at slow_hot,
+and the model_gain_match row (at most 1 dB) with 0.45 dB to spare there. At slow_hot the
+model reads 0.47 dB under the transistors of the same circuit. The largest difference from
+the record, 1.05 dB at fast_cold, is against the earlier circuit.
+
+The supply threshold vddok lies near 1.0 V only at slow_hot, where the output branch has
+the least room; elsewhere BIASOK's supply qualifier trips at 0.67 V to 0.87 V (record
+Supply Ramp of the Macro).
+
+Three corners of the model bench and the transistor gain run share the machine with the
+other sign-off benches. On a quiet core the bench takes 250 to 290 s a corner, about
+195 s of it the transistor gain run and 35 s the circuit's zero-IF run.
 
 5. Limitations
 --------------

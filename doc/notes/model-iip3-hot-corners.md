@@ -61,3 +61,10 @@ the signal at the cool corners. dswing stands for a loss, so a circuit ratio abo
 model's leaves it at zero. At slow, where RL is near 260 kohm and the outputs settle with
 about 48 ns, the level of a step depends on how it is read (-59 to -23 /V^2 from two to four
 LO periods a mean), and the means over three LO periods are used at every corner.
+
+That output common-mode reference was replaced before the sign-off, because its short
+cascode share at the hot corners is what raised the load's cubic term (note on the sink
+margin under mismatch, section 8). On the kept circuit (revision 28b4051) the sign-off run
+inside .ci/run reads a model IIP3 of -11.75, -14.68, -13.88, -16.52 and -14.08 dBm at tt,
+slow, fast, slow_hot and fast_cold, and the two-tone bench on the same circuit gives
+-16.05 dBm at slow_hot, so the model reads 0.47 dB low there.
