@@ -1,7 +1,7 @@
 Two-Tone Intercept of the Transistors
 =====================================
 
-These figures come from ``make two_tone``, measured again by ``tools/two_tone.py --collect``, run on 2026-12-23 03:17 UTC at commit 9b8ad2b (with uncommitted changes to doc/notes/iip3-output-load.md).
+These figures come from ``make two_tone``, run on 2026-12-23 09:31 UTC at commit 489adfb (with uncommitted changes to README.md, doc/images/cm_loop.png, doc/performance.rst).
 
 1. Conditions
 -------------
@@ -24,37 +24,37 @@ The table gives the intercept at each locked corner, and the wall time of each r
      - Wall time (s)
      - Result
    * - tt
-     - -12.11
-     - -11.87
-     - -12.11
+     - -11.76
+     - -11.54
+     - -11.76
      - 0.01
-     - 598
+     - 639
      - measured
    * - slow
-     - -14.30
-     - -13.76
-     - -14.30
+     - -13.88
+     - -13.42
+     - -13.88
      - 0.04
-     - 591
+     - 640
      - measured
    * - fast
-     - -14.21
-     - -14.06
-     - -14.21
+     - -11.67
+     - -11.51
+     - -11.67
      - 0.00
-     - 611
+     - 643
      - measured
    * - slow_hot
-     - -16.37
-     - -16.29
-     - -16.37
+     - -16.05
+     - -15.97
+     - -16.05
      - 0.02
-     - 583
+     - 625
      - measured
    * - fast_cold
-     - -15.13
-     - -14.54
-     - -15.13
+     - -13.88
+     - -13.41
+     - -13.88
      - 0.01
-     - 591
+     - 636
      - measured
