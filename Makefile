@@ -39,8 +39,16 @@ bench: build
 test:
 	$(PYTHON) -m pytest -q tests/python
 
+# The configurations run side by side, each into its own log, which is printed once all end.
 signoff: build
-	@for config in $(SIGNOFF_CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/logs
+	@pids=""; \
+	for config in $(SIGNOFF_CONFIGS); do \
+	  signoff run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SIGNOFF_CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 pending:
 	@echo "== signoff/pending =="

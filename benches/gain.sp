@@ -28,15 +28,17 @@ CLP      outp  0     200f
 CLN      outn  0     200f
 CLB      biasok 0    50f
 
+* A 40 ps largest step reads the gain 0.024 dB under a 20 ps one at tt, and the window from
+* 0.3 us reads it 0.002 dB above the window from 0.5 us (gain runs at tt, 10 to 40 ps).
 .control
-tran 10p 1.0u 0 20p
+tran 10p 0.8u 0 40p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata gain.txt v(rfp) v(rfn) v(outp) v(outn)
 
 * Supply current over the post script's gain window
-meas tran supply_a avg i(vdd) from=0.5u to=1.0u
+meas tran supply_a avg i(vdd) from=0.3u to=0.8u
 let supply_ua = -supply_a * 1e6
 echo "supply_ua = $&supply_ua"
 .endc

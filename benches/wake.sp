@@ -30,8 +30,11 @@ CLP      outp  0     200f
 CLN      outn  0     200f
 CLR      ready 0     50f
 
+* The record ends 3.5 us after PD falls, so a READY at the 3 us limit still leaves one IF
+* period after it, and the settled window is the record's last IF period. At the five corners
+* the tone at READY was already within 0.02 dB of its amplitude between 5 us and 6 us.
 .control
-tran 20p 6u 0 40p
+tran 20p 4u 0 40p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

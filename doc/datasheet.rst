@@ -277,8 +277,8 @@ table gives what each bench runs.
      - What it runs
      - Rows
    * - gain
-     - rx_analog with the LO running and RF at -40 dBm at LO + 2 MHz for 1 us. The gain is
-       fitted over 0.5 us to 1.0 us, and the supply current is averaged over the same window.
+     - rx_analog with the LO running and RF at -40 dBm at LO + 2 MHz for 0.8 us. The gain is
+       fitted over 0.3 us to 0.8 us, and the supply current is averaged over the same window.
      - conv_gain, conv_gain_stretch
    * - offset
      - rx_analog with the LO running and the RF source at zero EMF, 0.4 us for each of 30
@@ -304,7 +304,8 @@ table gives what each bench runs.
      - startup, startup_ramps
    * - wake
      - ample_rx with the sequencer RTL under d_cosim, from the operating point with PD high,
-       PD falling at 0.5 us, RF at -40 dBm, 6 us.
+       PD falling at 0.5 us, RF at -40 dBm, 4 us. The settled gain is read over
+       the last 0.5 us.
      - function_tt, function, wake_time, wake_tone
    * - power
      - rx_analog released, with the sequencer's gate netlist on its own supply, LO and CLK

@@ -7,6 +7,7 @@ import os
 import re
 import subprocess
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +31,7 @@ RUN_SECONDS = 900           # guard against a hung simulator, never reached by a
 # gain bench: RF at LO + 2 MHz, read over its last half microsecond
 GAIN_RF = 402e6
 GAIN_IF = 2e6
-GAIN_WINDOW = (0.5e-6, 1.0e-6)
+GAIN_WINDOW = (0.3e-6, 0.8e-6)
 
 # two-tone bench: -50 dBm a tone, one whole period of the spacing after 0.5 us
 LO = 400e6
@@ -383,15 +384,20 @@ def model_bench(header, netlist, folder, vdd):
     """Model IIP3, model and transistor gain at one corner; figures in print order."""
     if abs(vdd_of(header) - float(vdd)) > 1e-6:
         raise MeasureError(f"{header} sets vdd={vdd_of(header):g}, the corner {vdd} V")
-    values = model_parameters(header, netlist, folder)
-    two_tone, _ = run_receiver(BENCHES / "two_tone.sp", header, folder,
-                               "model_two_tone.txt", "model")
-    iip3 = iip3_of(two_tone)
-    model_gain, _ = run_receiver(BENCHES / "gain.sp", header, folder,
-                                 "model_gain.txt", "model")
-    gain_model = gain_of(model_gain)
-    transistor_gain, _ = run_receiver(BENCHES / "gain.sp", header, folder,
-                                      "gain.txt", "transistor", netlist)
+
+    # The transistors' gain run is the longest, and shares nothing with the block runs, so it
+    # runs beside them as a second ngspice process.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        transistor_run = pool.submit(run_receiver, BENCHES / "gain.sp", header, folder,
+                                     "gain.txt", "transistor", netlist)
+        values = model_parameters(header, netlist, folder)
+        two_tone, _ = run_receiver(BENCHES / "two_tone.sp", header, folder,
+                                   "model_two_tone.txt", "model")
+        iip3 = iip3_of(two_tone)
+        model_gain, _ = run_receiver(BENCHES / "gain.sp", header, folder,
+                                     "model_gain.txt", "model")
+        gain_model = gain_of(model_gain)
+        transistor_gain, _ = transistor_run.result()
     gain_transistor = gain_of(transistor_gain)
 
     figures = [("iip3_dbm", iip3),
