@@ -40,7 +40,9 @@ CLB      biasok 0    50f
 * Means over 40 whole LO periods, after ten output time constants. The sink stack margin is
 * the least Vds - Vdsat of the sink cascodes and fixed sinks at the end of the window. A
 * measure that cannot run leaves its vector undefined, and the line that uses it stops the run.
-.tran 20p 0.4u 0 40p
+* An 80 ps largest step moves the offsets by under 0.05 mV and the margins by under 0.03 mV
+* against 40 ps (two samples at tt and at fast_cold).
+.tran 20p 0.4u 0 80p
 
 .control
 run

@@ -184,7 +184,18 @@ def document(corners, works, results, command, stamp, seconds, jobs):
     text += table(("Corner", "Ramp", "VDD at BIASOK (V)", "Pair at BIASOK (uA)",
                    "VDD at READY (V)", "Pair at READY (uA)", "Settled pair (uA)",
                    "Working supply (V)", "Wall (s)", "Result"), rows)
-    text += ["4. Failures", "-----------", ""]
+    passed = [r for r in results if r["result"] == "pass"]
+    not_run = [r for r in results if r["result"] == "not run"]
+    text += ["4. Result", "---------", ""]
+    summary = (f"{len(passed)} of {len(results)} ramps pass"
+               + (" (" + ", ".join(f"{r['corner']} {r['ramp']}" for r in passed) + ")"
+                  if passed else "")
+               + f", {len(failed) - len(not_run)} fail or could not run"
+               + (f" and {len(not_run)} were not run" if not_run else "") + ".")
+    if failed:
+        summary += " The target fails."
+    text += [summary, ""]
+    text += ["5. Failures", "-----------", ""]
     if failed:
         text += ["The following runs fail, could not run or were not run, with every "
                  "reason.", ""]
