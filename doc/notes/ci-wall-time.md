@@ -1,0 +1,42 @@
+# CI: wall time of the sign-off run
+
+## 1. Failure
+
+The clean-clone CI run of revision 28b4051 took about 48 minutes and ended in SIGNOFF FAIL.
+The spec check of ample_rx took 1888 s, and its five wake runs gave no value because ngspice
+had not finished them within the bench's 20 minutes. The planted faults took another 835 s,
+and rx_core's configuration only ran after ample_rx's had ended. Raising the wake bench's
+limit to 40 minutes let the wake rows pass, but left the run well over the 30 minutes that CI
+aims at.
+
+## 2. Cause
+
+Every transient of rx_analog runs at the pace of the 400 MHz LO, and the time goes into the
+bias block's 115 devices, which are evaluated at every step while their nodes barely move.
+Four choices made the run longer than it had to be:
+
+- The wake record ran to 6 us, 3.7 us past READY, while its settled window needs one IF
+  period after READY and the wake limit allows READY at 3.5 us at the latest.
+- The gain bench ran 1 us at a 20 ps largest step. At tt its gain moves by 0.002 dB when the
+  window starts at 0.3 us in place of 0.5 us, and by 0.024 dB at a 40 ps step (21.695,
+  21.689 and 21.665 dB for 10, 20 and 40 ps).
+- The model bench ran the transistors' gain run after its block runs, so each of its runs
+  took the sum of both, and the planted model fault, whose five corners run two at a time,
+  took three such runs end to end.
+- The offset bench, whose 90 mismatch runs are the largest share of the spec check, ran at a
+  40 ps largest step, while an 80 ps step moves its offsets by under 0.05 mV.
+
+A first guess, that the supply qualifier's nodes slowed every deck by 30 %, did not hold:
+with and without the qualifier, the offset bench at tt took 110 s and 106 s and the power
+bench 238 s and 233 s, run side by side. Looser tolerances (reltol 1e-3) saved 12 % to 18 %
+and were kept out, because the model's two-tone record needs its IM3 tones 76 dB under the
+fundamentals. The KLU solver and a short save list saved nothing on the gain bench.
+
+## 3. Fix
+
+The wake record ends at 4 us and reads its settled gain over the last 0.5 us. At tt it gave
+a wake time of 1.753 us, a tone error of 0.004 dB and a settled gain of 21.665 dB in 688 s.
+The gain bench runs 0.8 us at a 40 ps step and fits over 0.3 us to 0.8 us. The model bench
+starts the transistors' gain run beside its block runs (87.7 s at tt in place of about
+290 s). The offset bench runs at an 80 ps step. The two sign-off configurations run side by
+side, each into its own log.
