@@ -1,7 +1,7 @@
 Crossing Corners
 ================
 
-These figures come from ``make crossings``, run on 2026-12-23 04:04 UTC at commit 72a1e70 (clean).
+These figures come from ``make crossings``, run on 2026-12-23 12:25 UTC at commit 446a22b (clean).
 
 1. Corners
 ----------
@@ -94,37 +94,37 @@ The table gives every figure that a locked row judges, against that row's limit 
      - headroom
    * - cross_ss_bcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.58 (pass)
+     - conv_gain_db = 20.47 (pass)
      - phase_margin_deg = 85.89 (pass)
      - vdd_min_v at vdd 1.08 = 1.05 (pass)
    * - cross_ss_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.6 (pass)
+     - conv_gain_db = 19.55 (pass)
      - phase_margin_deg = 86.87 (pass)
      - vdd_min_v at vdd 1.08 = 1.03 (pass)
    * - cross_ff_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.5 (pass)
-     - phase_margin_deg = 84.05 (pass)
-     - vdd_min_v at vdd 1.08 = 1.06 (pass)
+     - conv_gain_db = 21.53 (pass)
+     - phase_margin_deg = 84.27 (pass)
+     - vdd_min_v at vdd 1.08 = 1.04 (pass)
    * - cross_ff_bcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 22.2 (pass)
-     - phase_margin_deg = 84.48 (pass)
+     - conv_gain_db = 22.17 (pass)
+     - phase_margin_deg = 84.49 (pass)
      - vdd_min_v at vdd 1.08 = 1 (pass)
    * - cross_ff_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 21.2 (pass)
-     - phase_margin_deg = 86.07 (pass)
+     - conv_gain_db = 21.24 (pass)
+     - phase_margin_deg = 86.09 (pass)
      - vdd_min_v at vdd 1.08 = 0.99 (pass)
    * - cross_fs_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.46 (pass)
-     - phase_margin_deg = 84.87 (pass)
-     - vdd_min_v at vdd 1.08 = 1.06 (pass)
+     - conv_gain_db = 20.92 (pass)
+     - phase_margin_deg = 84.96 (pass)
+     - vdd_min_v at vdd 1.08 = 1.05 (pass)
    * - cross_sf_wcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.46 (pass)
+     - conv_gain_db = 19.38 (pass)
      - phase_margin_deg = 86.48 (pass)
      - vdd_min_v at vdd 1.08 = 1.02 (pass)
 
@@ -144,37 +144,37 @@ The wall time of each run on one core is listed below.
      - cmfb (s)
      - headroom (s)
    * - cross_ss_bcs_cold
-     - 97
-     - 185
-     - 12
-     - 37
-   * - cross_ss_wcs_hot
-     - 94
-     - 176
+     - 134
+     - 124
      - 9
+     - 35
+   * - cross_ss_wcs_hot
+     - 124
+     - 110
+     - 7
      - 23
    * - cross_ff_bcs_hot
-     - 90
-     - 174
-     - 7
-     - 14
-   * - cross_ff_bcs_cold
      - 92
-     - 188
+     - 88
+     - 9
+     - 28
+   * - cross_ff_bcs_cold
+     - 113
+     - 94
      - 7
      - 25
    * - cross_ff_wcs_hot
-     - 93
-     - 189
+     - 101
+     - 94
      - 6
-     - 15
+     - 17
    * - cross_fs_bcs_hot
-     - 98
-     - 194
-     - 5
-     - 16
-   * - cross_sf_wcs_cold
-     - 114
-     - 203
+     - 106
+     - 106
      - 8
-     - 29
+     - 26
+   * - cross_sf_wcs_cold
+     - 111
+     - 93
+     - 8
+     - 31
