@@ -32,10 +32,12 @@ Xseq     CLK PD BIASOK RST READY VDD VSS                                   wake_
 VDD      vdd   0     pwl(0 0 {tramp} {vdd})
 VPD      pds   0     0
 RPD      pds   pd    50
+CPADPD   pd    0     200f
 
 * The clock comes from a domain that is already up, so it swings to the final supply.
 VCLK     clks  0     pulse(0 {vdd} 0 1n 1n 124n 250n)
 RCLK     clks  clk   50
+CPADCK   clk   0     200f
 
 * LO held static
 VLOP     lops  0     0

@@ -10,11 +10,14 @@ the supply's ramp ends (`python3 tools/supply_ramp.py --jobs 2 --ramps 1u,100u`)
 
 ## 2. Cause
 
-Not yet established. PD is driven through 50 ohm and carries only gate capacitance, so
-its node has the shortest time constant of the deck, and each stop falls on a
-breakpoint (a clock edge or the end of the supply ramp).
+PD and CLK are driven through 50 ohm and carry only gate capacitance, so their nodes have
+the shortest time constants of the deck, and each stop falls on a breakpoint (a clock
+edge or the end of the supply ramp), where the simulator restarts from its smallest step.
 
 ## 3. Fix
 
-Open. A pad capacitance on PD, as the RF pins have, is the next step to try; the record
-Supply Ramp of the Macro lists the stopped run as one that could not run.
+PD and CLK now carry 200 fF of pad capacitance each in benches/supply_ramp.sp, as the RF
+pins do. The same stop had meanwhile appeared on node clk in the 1 us ramp at fast_cold
+(at 0.68 us, `python3 tools/supply_ramp.py --jobs 2 --ramps 1u,100u` at commit 52e0af9).
+With the pads both 1 us ramps, at fast and at fast_cold, complete and pass
+(`python3 tools/supply_ramp.py --jobs 2 --corners fast,fast_cold --ramps 1u`).
