@@ -184,9 +184,11 @@ the corners slow_hot and fast_cold, and no limit was eased. Each fix has a note 
      - BIASOK is also qualified by a supply qualifier in the bias (a folding-source replica
        into a diode chain, compared with a reference finger). It trips at 0.67 V to 1.00 V
        over the locked corners, above the working supply only at slow_hot: the static-LO gain
-       has no headroom knee, because the multiplier's current follows the supply. Three
-       qualifier designs are recorded; a multiplier whose current does not follow the supply
-       was not tried. Open, in signoff/pending.
+       has no headroom knee, because the multiplier's current follows the supply. Four
+       designs are recorded; the fourth, a multiplier whose current does not follow the
+       supply, flattened the bias but left the fast corner's working supply at 1.01 V, set by
+       the cascode and common-gate gaps, far above a threshold chain's trip there. Open, in
+       signoff/pending.
      - make macro_supply_ramp (record Supply Ramp of the Macro), failures listed there
    * - C8
      - minor

@@ -64,5 +64,49 @@ The trip lies above the working supply at slow_hot alone. At the other corners i
 0.1 V to 0.35 V lower, because the working supply follows the bias current's slope, and a
 trip that must stay under 1.08 V with mismatch margin at ss and 85 C falls with the
 thresholds at the cooler and faster corners. A bias whose current does not move with the
-supply would bring the working supply down to the stacks' own limit near 0.8 V at every
-corner; that change to the multiplier is open.
+supply was expected to bring the working supply down to the stacks' own limit near 0.8 V at
+every corner.
+
+## 5. Fourth attempt: a multiplier whose current does not follow the supply
+
+The supply slope came from the short channel of XMB (L = 0.25 um, drain on VBP), not from
+XMPA: an ideal cascode gate above XMB alone cut the multiplier's slope from about 6.5 % to
+about 1 % per 100 mV. The attempt, kept out of blocks/bias.sp, placed an NMOS cascode
+(one MA finger) on XMB, whose gate came from a quarter-current branch of two diodes at the
+cascode's and at an eighth of MA's density, with its own PD switch, clamp and start-up
+injector. With its drain held low, four fingers of XMB gave only 1.5 uA, so seven fingers
+restored 2.24 uA at 1.20 V. The qualifier's chain gained a third diode and wide devices, and
+PD switches under its mirror. The runs were `signoff sim` runs of the working-supply sweep,
+the headroom, start-up, PD-current and gain benches, with rx_core extracted.
+
+| Corner    | Working supply (V) | Trip (V) | Working supply before (V) |
+|-----------|--------------------|----------|---------------------------|
+| tt        | 0.85               | 0.885    | 1.015                     |
+| slow      | 0.86               | 1.045    | 0.955                     |
+| slow_hot  | 0.985              | 1.00     | 0.985                     |
+| fast      | 1.01               | 0.73     | 1.12                      |
+| fast_cold | 0.73               | 0.795    | 0.915                     |
+
+The multiplier itself worked. At tt the pair's current moved 36.0, 36.8 and 37.4 uA at 1.08,
+1.20 and 1.32 V (33.7, 36.7 and 39.4 uA before), headroom fell from 1.07 V to 1.04 V at
+slow_hot and from 1.04 V to 0.88 V at slow, start-up had no failure at tt, slow_hot and
+fast, the PD current at fast fell from 212 nA to 174 nA, and the gain at tt moved from
+21.689 dB to 21.705 dB. The qualifier did not:
+
+- At fast the working supply is now set by the VCAS generator and the common-gate stage,
+  whose gaps shrink from 0.26 V and 0.41 V at 1.32 V, and stays at 1.01 V, while a chain of
+  thresholds trips lowest at ff (0.73 V).
+- Over every chain variant tried (widths, a third diode, the limit ratio, a resistor in the
+  chain) the trips at slow and at tt stayed about 0.16 V above slow_hot's. Six mismatch
+  samples at slow spread the trip from 0.99 V to 1.065 V, 15 mV under 1.08 V, so a larger
+  sample would hold BIASOK low at the lowest supply. At slow_hot three of six samples
+  tripped 5 mV to 20 mV under their own working supply.
+- Seven fingers in place of four moved the corner currents at the corners' own supplies by
+  +17 % (slow), +20 % (slow_hot) and -9 % (fast), so every bench and record would have to be
+  run again.
+
+A detector that follows the thresholds cannot sit between the working supply at fast and
+1.08 V at ss with mismatch, once the fast corner's limit is the cascode and common-gate
+gaps rather than the bias slope. A qualifier that replicates those gaps themselves, or one
+that compares the supply with a reference that does not follow the thresholds, is what
+would remain; the design keeps the third attempt and its row stays in signoff/pending.
