@@ -32,7 +32,7 @@ Xseq     CLK PD BIASOK RST READY VDD VSS                                   wake_
 VDD      vdd   0     pwl(0 0 {tramp} {vdd})
 VPD      pds   0     0
 RPD      pds   pd    50
-CPADPD   pd    0     200f
+CPADPD   pd    0     1p                  $ pad and ESD; 200 fF still stopped the 1 us ramp at slow_hot
 
 * The clock comes from a domain that is already up, so it swings to the final supply.
 VCLK     clks  0     pulse(0 {vdd} 0 1n 1n 124n 250n)

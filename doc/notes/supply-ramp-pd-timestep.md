@@ -20,4 +20,7 @@ PD and CLK now carry 200 fF of pad capacitance each in benches/supply_ramp.sp, a
 pins do. The same stop had meanwhile appeared on node clk in the 1 us ramp at fast_cold
 (at 0.68 us, `python3 tools/supply_ramp.py --jobs 2 --ramps 1u,100u` at commit 52e0af9).
 With the pads both 1 us ramps, at fast and at fast_cold, complete and pass
-(`python3 tools/supply_ramp.py --jobs 2 --corners fast,fast_cold --ramps 1u`).
+(`python3 tools/supply_ramp.py --jobs 2 --corners fast,fast_cold --ramps 1u`), but the
+full record then stopped the 1 us ramp at slow_hot on node pd at 0.91 us. PD's pad is now
+1 pF, the size of a pad with its ESD devices, and the 1 us ramps at all five corners
+complete and pass (`python3 tools/supply_ramp.py --jobs 3 --ramps 1u`).
