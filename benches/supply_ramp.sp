@@ -37,7 +37,6 @@ CPADPD   pd    0     1p                  $ pad and ESD; 200 fF still stopped the
 * The clock comes from a domain that is already up, so it swings to the final supply.
 VCLK     clks  0     pulse(0 {vdd} 0 1n 1n 124n 250n)
 RCLK     clks  clk   50
-CPADCK   clk   0     200f
 
 * LO held static
 VLOP     lops  0     0
