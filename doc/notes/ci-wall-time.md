@@ -40,3 +40,8 @@ The gain bench runs 0.8 us at a 40 ps step and fits over 0.3 us to 0.8 us. The m
 starts the transistors' gain run beside its block runs (87.7 s at tt in place of about
 290 s). The offset bench runs at an 80 ps step. The two sign-off configurations run side by
 side, each into its own log.
+
+In the clean-clone CI run of revision ab25827 (`env HOME= bash .ci/run`), `make check`
+took 1423 s and the whole run about 24 minutes. The spec check of ample_rx took 1139 s
+with 22 of 22 rows met, the planted faults 264 s with 3 of 3 caught, and rx_core's
+configuration ran beside it and ended in SIGNOFF PASS.

@@ -29,5 +29,8 @@ stopped on node pd at 92.2 us, where the supply crosses BIASOK's trip, and with 
 200 fF the 100 us ramp at tt had stopped the same way at its trip (66.6 us). Without the
 pad on CLK, and PD's at 1 pF, the 1 us and 100 us ramps at tt, slow_hot and fast_cold all
 complete (`python3 tools/supply_ramp.py --jobs 3 --corners tt,slow_hot,fast_cold --ramps
-1u,100u`), and the record Supply Ramp of the Macro is run that way. The cause of the
-stops remains unexplained, so a later change can bring them back.
+1u,100u`), and the record Supply Ramp of the Macro is run that way. In that record
+(`python3 tools/supply_ramp.py --jobs 3 --ramps 1u,100u` at commit 1afa7a3) every 100 us
+ramp completes, but the 1 us ramps at slow (0.90 us) and fast (1.0004 us) stop on node pd
+again. The stops move with every change to the pins' loads, their cause is not found, and
+the item stays open in signoff/pending.
