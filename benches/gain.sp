@@ -28,9 +28,8 @@ CLP      outp  0     200f
 CLN      outn  0     200f
 CLB      biasok 0    50f
 
-* With a 40 ps largest step the gain reads 0.03 dB under its limit as the step shrinks (21.665,
-* 21.689 and 21.695 dB at tt for 40, 20 and 10 ps), and the window from 0.3 us reads 0.002 dB
-* above the one from 0.5 us.
+* A 40 ps largest step reads the gain about 0.03 dB low (21.665, 21.689 and 21.695 dB at tt
+* for 40, 20 and 10 ps), and the window from 0.3 us reads 0.002 dB above the one from 0.5 us.
 .control
 tran 10p 0.8u 0 40p
 set wr_singlescale

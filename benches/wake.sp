@@ -31,8 +31,9 @@ CLN      outn  0     200f
 CLR      ready 0     50f
 
 * The record ends 3.5 us after PD falls, so a READY at the 3 us limit still leaves one IF
-* period after it, and the settled window is the record's last IF period. At the five corners
-* the tone at READY was already within 0.02 dB of its amplitude between 5 us and 6 us.
+* period after it, and the settled window is the record's last IF period. In the 6 us records of
+* revision 489adfb the tone at READY was within 0.02 dB of its amplitude between 5 us and 6 us
+* at all five corners.
 .control
 tran 20p 4u 0 40p
 set wr_singlescale

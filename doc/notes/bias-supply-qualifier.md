@@ -77,7 +77,8 @@ cascode's and at an eighth of MA's density, with its own PD switch, clamp and st
 injector. With its drain held low, four fingers of XMB gave only 1.5 uA, so seven fingers
 restored 2.24 uA at 1.20 V. The qualifier's chain gained a third diode and wide devices, and
 PD switches under its mirror. The runs were `signoff sim` runs of the working-supply sweep,
-the headroom, start-up, PD-current and gain benches, with rx_core extracted.
+the headroom, start-up, PD-current and gain benches, with rx_core extracted, on a branch off
+revision ad9f811 (commits 94a1e6c to 73e57e5, branch mult-attempt, not merged).
 
 | Corner    | Working supply (V) | Trip (V) | Working supply before (V) |
 |-----------|--------------------|----------|---------------------------|
