@@ -152,8 +152,8 @@ def main():
              f"figures come from ``{COMMAND}``, whose run folders are "
              f"{MARGIN_RUN.format(corner='CORNER')}. These runs simulate every block, rx_core "
              "included, from its schematic, because the extraction renames the devices. Their "
-             "netlists of cg_stage, load_cmfb and bias equal those of the sign-off run in "
-             f"{tables.relative(run)} ({tables.revisions_text(origin)}), and their rx_core "
+             "netlists of cg_stage, load_cmfb and bias equal those of the sign-off run "
+             f"``signoff run signoff/ample_rx.toml`` of {tables.revisions_text(origin)}, and their rx_core "
              "equals the schematic of those revisions. Sizes are W / L in um, with W the total "
              "over all fingers.",
              "",

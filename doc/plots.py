@@ -286,7 +286,7 @@ def main():
         print(f"plots.py: {tables.relative(run / 'report.json')}: not found", file=sys.stderr)
         return 1
     origin = tables.provenance(run)
-    label = f"signoff run {tables.relative(run)} ({tables.revisions_text(origin)})"
+    label = f"signoff run signoff/ample_rx.toml, {tables.revisions_text(origin)}"
     options.images.mkdir(parents=True, exist_ok=True)
 
     failed = []
