@@ -1,17 +1,20 @@
-* AMPLE-RX input-referred noise at 400 MHz, LO static, an estimate from .noise
+* AMPLE-RX input-referred noise, an estimate from .noise with the LO static
 
 * ---- Supply and controls -----------------------------------------------------------------
 VDD      vdd   0     {vdd}
 VPD      pd    0     0
 VRST     rst   0     0
 
-* LO held static: LOP low, LON high, so one switch of each pair conducts
-VLOP     lops  0     0
+* LO static for the operating point, .noise and .ac (LOP low, LON high, so one switch of
+* each pair conducts), and running for the conversion gain's transient
+VLOP     lops  0     dc 0      pulse(0 {vdd} 0 125p 125p 1.125n 2.5n)
+VLON     lons  0     dc {vdd}  pulse({vdd} 0 0 125p 125p 1.125n 2.5n)
 RLOP     lops  lop   50
-RLON     vdd   lon   50
+RLON     lons  lon   50
 
 * ---- Differential RF source, noiseless so only the receiver is referred to the pins ---------
-VIN      emf   0     dc 0 ac 1
+* The transient carries -40 dBm at LO + 2 MHz, as the gain bench does.
+VIN      emf   0     dc 0 ac 1 sin(0 8.94m 402e6)
 EP       rfps  0     emf 0  0.5
 EN       rfns  0     emf 0 -0.5
 RRFP     rfps  rfp   50  noisy=0
@@ -26,14 +29,55 @@ CLP      outp  0     200f
 CLN      outn  0     200f
 CLB      biasok 0    50f
 
+* The post script splits the output noise by instance path. The core's devices (transconductor,
+* RG, folding sources, quad) are referred to the pins at 400 MHz, where their noise enters
+* before the commutation. A static LO passes only the band at the RF, while the commutating
+* quad also folds the image band and the bands at the LO's odd harmonics onto the IF, which
+* multiplies a single-sideband signal's input noise density by pi/2 (the sum over k odd of
+* 1/k^2 gives pi^2/8 in power for each sideband, against 1/2 for the wanted one alone).
+* The load side (common gate, load, CM loop, bias lines) is read at the IF of 2 MHz and
+* referred through the conversion gain of a transient run as in the gain bench. The static
+* estimate of that gain (2/pi of the static-LO gain from the pair's gates at the IF times the
+* coupling's pin-to-gate transfer at 400 MHz) is printed beside it.
 .control
-noise v(outp,outn) VIN lin 3 399e6 401e6
+set filetype=ascii
+
+* signoff renames the extracted core's inner nets only where the path starts at the core's
+* own instance, so the gate nodes' paths are kept in two parts.
+set gate_p = xcore.xgm.gp
+set gate_n = xcore.xgm.gn
+
+* Core noise at the RF
+noise v(outp,outn) VIN lin 3 399e6 401e6 1
 setplot noise1
-let out_density = onoise_spectrum[1]
+write noise_rf.raw
 ac lin 3 399e6 401e6
-let pin_gain = mag(v(outp,outn)/v(rfp,rfn))
-let in_density = noise1.out_density/pin_gain[1]
-let in_noise_nv = in_density*1e9
-print in_noise_nv
+let rf_gain_v = mag(v(outp,outn) / v(rfp,rfn))
+let coupling_v = mag(v(xdut.$gate_p,xdut.$gate_n) / v(rfp,rfn))
+let rf_gain = rf_gain_v[1]
+let coupling = coupling_v[1]
+echo "rf_gain = $&rf_gain" > noise_gains.txt
+echo "coupling = $&coupling" >> noise_gains.txt
+set coupling_text = "$&coupling"
+
+* Load-side noise at the IF
+noise v(outp,outn) VIN lin 3 1.99e6 2.01e6 1
+setplot noise3
+write noise_if.raw
+ac lin 3 1.99e6 2.01e6
+let if_gain_v = mag(v(outp,outn) / v(xdut.$gate_p,xdut.$gate_n))
+let if_gain = if_gain_v[1]
+let conv_gain_static = 2 / pi * $coupling_text * if_gain
+let conv_gain_static_db = 20 * log10(conv_gain_static)
+echo "conv_gain_static_db = $&conv_gain_static_db"
+let folding = pi / 2
+echo "folding = $&folding" >> noise_gains.txt
+
+* Conversion gain, LO running
+tran 10p 0.8u 0 40p
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+wrdata noise_gain.txt v(rfp) v(rfn) v(outp) v(outn)
 .endc
 .end

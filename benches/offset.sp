@@ -1,11 +1,16 @@
-* AMPLE-RX output offset, LO running, RF source at zero EMF
+* AMPLE-RX output offset, active power and stack margins, LO running, RF source at zero EMF
 
-* ---- Supply and controls -----------------------------------------------------------------
+* ---- Supplies and controls -----------------------------------------------------------------
 VDD      vdd   0     {vdd}
+VDDSEQ   vseq  0     {vdd}
 VPD      pds   0     0
 RPD      pds   pd    50
 VRST     rsts  0     0
 RRST     rsts  rst   50
+VCLK     clks  0     pulse(0 {vdd} 0 1.25n 1.25n 123.75n 250n)
+RCLK     clks  clk   50
+VOK      oks   0     {vdd}
+ROK      oks   biasok_seq 50
 
 * ---- LO ------------------------------------------------------------------------------------
 VLOP     lops  0     pulse(0 {vdd} 0 125p 125p 1.125n 2.5n)
@@ -19,15 +24,68 @@ RRFN     rfn   0     50
 CPADP    rfp   0     200f
 CPADN    rfn   0     200f
 
-* ---- Receiver and loads --------------------------------------------------------------------
+* ---- Receiver, released, and the sequencer clocked beside it ------------------------------
 .include ../blocks/rx_analog.sp
+.include ../build/wake_seq/wake_seq_gates.sp
 Xdut     rfp rfn lop lon outp outn rst pd biasok vdd 0        rx_analog
+Xseq     clk pd biasok_seq rst_seq ready_seq vseq 0           wake_seq
 CLP      outp  0     200f
 CLN      outn  0     200f
 CLB      biasok 0    50f
+CLS      rst_seq 0   20f
+CLR      ready_seq 0 50f
+
+* ---- Shadows of the core's signal devices ----------------------------------------------------
+* The extracted core's devices lose their names, so each signal device of the core has a
+* shadow here with the same finger width and length and four times its fingers, whose
+* terminals follow the real nodes through unity controlled sources. The shadows draw nothing
+* from the receiver or its supply, and their own mismatch is half the real device's.
+* The transconductor's inner nets are xgm.dp in the schematic and xgm_dp in the extraction.
+* Each tap sums both names, and the absent one is held at 0 V by 1 Tohm, which takes about
+* 1 pA from the real one.
+BSDP     sh_dp    0  v = v(xdut.xcore.xgm.dp)   + v(xdut.xcore.xgm_dp)
+BSDN     sh_dn    0  v = v(xdut.xcore.xgm.dn)   + v(xdut.xcore.xgm_dn)
+BSGP     sh_gp    0  v = v(xdut.xcore.xgm.gp)   + v(xdut.xcore.xgm_gp)
+BSGN     sh_gn    0  v = v(xdut.xcore.xgm.gn)   + v(xdut.xcore.xgm_gn)
+BSTL     sh_tail  0  v = v(xdut.xcore.xgm.tail) + v(xdut.xcore.xgm_tail)
+RTDP1    xdut.xcore.xgm.dp    0  1e12
+RTDP2    xdut.xcore.xgm_dp    0  1e12
+RTDN1    xdut.xcore.xgm.dn    0  1e12
+RTDN2    xdut.xcore.xgm_dn    0  1e12
+RTGP1    xdut.xcore.xgm.gp    0  1e12
+RTGP2    xdut.xcore.xgm_gp    0  1e12
+RTGN1    xdut.xcore.xgm.gn    0  1e12
+RTGN2    xdut.xcore.xgm_gn    0  1e12
+RTTL1    xdut.xcore.xgm.tail  0  1e12
+RTTL2    xdut.xcore.xgm_tail  0  1e12
+ESFP     sh_fp    0  xdut.xcore.fp  0  1
+ESFN     sh_fn    0  xdut.xcore.fn  0  1
+ESCS     sh_vcas  0  xdut.vcas      0  1
+ESVT     sh_vtail 0  xdut.vtail     0  1
+ESBP     sh_vbp   0  xdut.vbp       0  1
+ESDD     sh_vdd   0  vdd            0  1
+XSM1     sh_dp  sh_gp    sh_tail  0       sg13_lv_nmos  w=32u   l=0.25u  ng=32  $ pair M1
+XSM2     sh_dn  sh_gn    sh_tail  0       sg13_lv_nmos  w=32u   l=0.25u  ng=32  $ pair M2
+XSM3     sh_fn  sh_vcas  sh_dp    0       sg13_lv_nmos  w=16u   l=0.25u  ng=8   $ cascode M3
+XSM4     sh_fp  sh_vcas  sh_dn    0       sg13_lv_nmos  w=16u   l=0.25u  ng=8   $ cascode M4
+XSM0     sh_tail sh_vtail 0       0       sg13_lv_nmos  w=80u   l=1u     ng=64  $ tail M0
+XSM5     sh_fp  sh_vbp   sh_vdd   sh_vdd  sg13_lv_pmos  w=111u  l=1u     ng=60  $ folding source M5
+XSM6     sh_fn  sh_vbp   sh_vdd   sh_vdd  sg13_lv_pmos  w=111u  l=1u     ng=60  $ folding source M6
 
 * ---- Saved vectors -------------------------------------------------------------------------
-.save v(outp) v(outn) v(xdut.vcmo)
+.save v(outp) v(outn) v(vdd) v(xdut.vcmo) i(vdd) i(vddseq)
++ @n.xsm0.nsg13_lv_nmos[vds]           @n.xsm0.nsg13_lv_nmos[vdss]
++ @n.xsm1.nsg13_lv_nmos[vds]           @n.xsm1.nsg13_lv_nmos[vdss]
++ @n.xsm2.nsg13_lv_nmos[vds]           @n.xsm2.nsg13_lv_nmos[vdss]
++ @n.xsm3.nsg13_lv_nmos[vds]           @n.xsm3.nsg13_lv_nmos[vdss]
++ @n.xsm4.nsg13_lv_nmos[vds]           @n.xsm4.nsg13_lv_nmos[vdss]
++ @n.xsm5.nsg13_lv_pmos[vds]           @n.xsm5.nsg13_lv_pmos[vdss]
++ @n.xsm6.nsg13_lv_pmos[vds]           @n.xsm6.nsg13_lv_pmos[vdss]
++ @n.xdut.xcg.xm15.nsg13_lv_pmos[vds]  @n.xdut.xcg.xm15.nsg13_lv_pmos[vdss]
++ @n.xdut.xcg.xm16.nsg13_lv_pmos[vds]  @n.xdut.xcg.xm16.nsg13_lv_pmos[vdss]
++ @n.xdut.xload.xm21.nsg13_lv_nmos[vds] @n.xdut.xload.xm21.nsg13_lv_nmos[vdss]
++ @n.xdut.xload.xm22.nsg13_lv_nmos[vds] @n.xdut.xload.xm22.nsg13_lv_nmos[vdss]
++ @n.xdut.xload.xm23.nsg13_lv_pmos[vds] @n.xdut.xload.xm23.nsg13_lv_pmos[vdss]
 + @n.xdut.xload.xm17.nsg13_lv_nmos[vds]
 + @n.xdut.xload.xm17.nsg13_lv_nmos[vdss]
 + @n.xdut.xload.xm18.nsg13_lv_nmos[vds]
@@ -76,5 +134,41 @@ if vds_xm20 - vdss_xm20 < stack_margin_mv
 end
 let stack_margin_mv = stack_margin_mv * 1000
 echo "stack_margin_mv = $&stack_margin_mv"
+
+* Signal devices' margins, each a mean over the 40 whole LO periods of the window, since the
+* quad moves the folding and common-gate nodes at the LO. The margin is unset before each
+* measure, so a measure that fails stops the run instead of keeping the last device's value.
+set devices = ( n.xsm1.nsg13_lv_nmos n.xsm2.nsg13_lv_nmos n.xsm3.nsg13_lv_nmos
++ n.xsm4.nsg13_lv_nmos n.xsm0.nsg13_lv_nmos n.xsm5.nsg13_lv_pmos n.xsm6.nsg13_lv_pmos
++ n.xdut.xcg.xm15.nsg13_lv_pmos n.xdut.xcg.xm16.nsg13_lv_pmos
++ n.xdut.xload.xm17.nsg13_lv_nmos n.xdut.xload.xm18.nsg13_lv_nmos
++ n.xdut.xload.xm19.nsg13_lv_nmos n.xdut.xload.xm20.nsg13_lv_nmos
++ n.xdut.xload.xm21.nsg13_lv_nmos n.xdut.xload.xm22.nsg13_lv_nmos
++ n.xdut.xload.xm23.nsg13_lv_pmos )
+let signal_margin = 10
+let measured = 0
+foreach device $devices
+  let margin = @{$device}[vds] - @{$device}[vdss]
+  unlet device_margin
+  meas tran device_margin avg margin from=0.3u to=0.4u
+  let measured = measured + 1
+  if device_margin < signal_margin
+    let signal_margin = device_margin
+    set least = $device
+  end
+end
+if measured = 16
+  let signal_margin_mv = signal_margin * 1000
+  echo "signal_margin_mv = $&signal_margin_mv"
+  echo "least margin in $least"
+end
+
+* Active power: the receiver over the offset window, the sequencer over one whole CLK period.
+* RF is at zero EMF here, against -40 dBm in the power bench.
+meas tran analog_current avg i(vdd)    from=0.3u  to=0.4u
+meas tran logic_current  avg i(vddseq) from=0.15u to=0.4u
+meas tran supply_v       avg v(vdd)     from=0.3u  to=0.4u
+let active_power_uw = -(analog_current + logic_current) * supply_v * 1e6
+echo "active_power_uw = $&active_power_uw"
 .endc
 .end

@@ -6,12 +6,14 @@ import argparse
 import math
 import sys
 
+from ample_rx.bandwidth import corner_frequency
 from ample_rx.errors import MeasureError
 from ample_rx.gain import conversion_gain
 from ample_rx.iip3 import intercept
 from ample_rx.logicruns import icarus_failures, sequence_bench
 from ample_rx.loop import SENSES, loop_margin
 from ample_rx.model import PARAMETERS
+from ample_rx.noise import estimate, read_gains, read_raw
 from ample_rx.modelruns import environment, model_bench, model_parameters
 from ample_rx.records import read_record
 from ample_rx.traces import vector_names
@@ -50,6 +52,30 @@ def run_loop(args):
     worst = loop_margin(args.files, args.probe, args.sense)
     return [("phase_margin_deg", worst.phase_margin_deg),
             ("unity_gain_hz",    worst.unity_gain_hz)]
+
+
+def run_bandwidth(args):
+    record = read_record(args.file, vector_names(args.inp, args.out), scale="frequency")
+    corner = corner_frequency(record, args.inp, args.out, args.reference, args.drop)
+    return [(args.name, corner / 1e6)]
+
+
+def run_noise(args):
+    gains = read_gains(args.gains)
+    missing = [name for name in ("rf_gain", "folding") if name not in gains]
+    if missing:
+        raise MeasureError(f"{args.gains}: no {', '.join(missing)}")
+    record = read_record(args.record, vector_names(args.rf, args.out), scale="time")
+    gain_db = conversion_gain(record, args.rf, args.out, args.rf_freq + args.if_freq,
+                              args.if_freq, *args.window)
+    result = estimate(read_raw(args.rf_file), read_raw(args.if_file),
+                      args.rf_freq, args.if_freq, gains["rf_gain"], 10 ** (gain_db / 20),
+                      gains["folding"], args.core, args.receiver)
+    return [("conv_gain_db",      gain_db),
+            ("in_noise_nv",       result.in_noise_nv),
+            ("load_noise_nv",     result.load_noise_nv),
+            ("total_noise_nv",    result.total_noise_nv),
+            ("load_rhigh_share",  result.load_rhigh_share)]
 
 
 def run_model_params(args):
@@ -140,6 +166,36 @@ def parser():
     loop.add_argument("--sense", choices=SENSES, default="driven",
                       help="side of Vprobe holding the sense node and Iprobe")
     loop.set_defaults(run=run_loop)
+
+    band = commands.add_parser("bandwidth", help="-3 dB frequency of an AC response")
+    band.add_argument("file")
+    band.add_argument("--in", dest="inp", nargs=2, required=True, metavar=("POS", "NEG"),
+                      help="input vectors (0 for ground)")
+    pair(band, "--out", "output vectors (0 for ground)")
+    band.add_argument("--reference", type=float, required=True, metavar="HZ",
+                      help="frequency whose gain is the reference")
+    band.add_argument("--drop", type=float, default=3.0, metavar="DB")
+    band.add_argument("--name", default="bandwidth_mhz", help="figure printed, in MHz")
+    band.set_defaults(run=run_bandwidth)
+
+    noise = commands.add_parser("noise", help="noise estimate from .noise contributions")
+    noise.add_argument("rf_file", help="ASCII raw noise plot around the RF")
+    noise.add_argument("if_file", help="ASCII raw noise plot around the IF")
+    noise.add_argument("gains", help="lines 'name = number': rf_gain, folding")
+    noise.add_argument("record", help="transient record for the conversion gain")
+    mixer(noise)
+    noise.add_argument("--rf-freq", type=float, required=True, metavar="HZ",
+                       help="the LO, where the core's noise is read")
+    noise.add_argument("--if-freq", type=float, required=True, metavar="HZ",
+                       help="the IF; the record's RF is at the LO plus the IF")
+    noise.add_argument("--window", type=float, nargs=2, required=True,
+                       metavar=("T0", "T1"))
+    noise.add_argument("--core", required=True, metavar="PATH",
+                       help="instance prefix of the core, referred at the RF")
+    noise.add_argument("--receiver", required=True, metavar="PATH",
+                       help="instance prefix of the receiver; the part outside the "
+                            "core is referred at the IF")
+    noise.set_defaults(run=run_noise)
 
     params = commands.add_parser("model-params",
                                  help="model card from the block runs at one corner")
