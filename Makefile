@@ -15,6 +15,7 @@ all: build
 include mk/logic.mk
 include mk/flow.mk
 include mk/survey.mk
+include mk/corners90.mk
 include mk/targets.mk
 include mk/layout.mk
 include mk/ramp.mk

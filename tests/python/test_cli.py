@@ -90,3 +90,38 @@ def test_loop(tmp_path):
     assert bad.returncode != 0
     assert bad.stdout == ""
     assert "not found" in bad.stderr
+
+
+def test_bandwidth(tmp_path):
+    from test_bandwidth import expected, pole_record
+    path = pole_record(tmp_path / "band.txt", 4e6)
+    args = ["--in", "gate", "0", "--out", "out", "0", "--reference", "0.5e6"]
+    values = figures(run("bandwidth", path, *args, "--name", "if_bandwidth_mhz"))
+    assert values == {"if_bandwidth_mhz": pytest.approx(expected(4e6) / 1e6, rel=3e-3)}
+
+    bad = run("bandwidth", path, "--in", "out", "0", "--out", "gate", "0",
+              "--reference", "0.5e6")
+    assert bad.returncode != 0
+    assert bad.stdout == ""
+    assert "swapped" in bad.stderr
+
+
+def test_noise(tmp_path):
+    from test_noise import IF_DEVICES, RF_DEVICES, write_raw
+    rf = write_raw(tmp_path / "rf.raw", RF_DEVICES, [399e6, 400e6, 401e6])
+    at_if = write_raw(tmp_path / "if.raw", IF_DEVICES, [1.99e6, 2e6, 2.01e6])
+    gains = tmp_path / "gains.txt"
+    gains.write_text("rf_gain = 0.2\ncoupling = 0.98\nfolding = 1.5707963\n")
+    record = mixer_record(tmp_path / "gain.txt", 3.2e-6, 10e-3, 25e-3)
+    args = [rf, at_if, gains, record, *MIXER_ARGS, "--rf-freq", "400e6", "--if-freq", "2e6",
+            "--window", "1e-6", "3e-6", "--core", "xdut.xcore.", "--receiver", "xdut."]
+    values = figures(run("noise", *args))
+    assert values["conv_gain_db"] == pytest.approx(7.9588, abs=0.01)
+    assert values["in_noise_nv"] == pytest.approx(5e-9 / 0.2 * 1.5707963 * 1e9, rel=1e-3)
+    assert values["load_noise_nv"] == pytest.approx(1e-7 / 2.5 * 1e9, rel=2e-3)
+
+    gains.write_text("coupling = 0.98\n")
+    bad = run("noise", *args)
+    assert bad.returncode != 0
+    assert bad.stdout == ""
+    assert "no rf_gain" in bad.stderr
