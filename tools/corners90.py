@@ -86,8 +86,9 @@ def figures_of(folder):
 def run_corner(corner):
     name = corner["name"]
     out = pathlib.Path("build/signoff") / f"corners90_{name}"
-    command = ["signoff", "sim", str(SCRATCH), BENCH, "--corner", name, "-j", "1",
-               "--out", str(out)]
+    # The gain bench has a row with mismatch samples, which a nominal survey leaves out.
+    command = ["signoff", "sim", str(SCRATCH), BENCH, "--corner", name, "--samples", "0",
+               "-j", "1", "--out", str(out)]
     begin = time.monotonic()
     process = subprocess.run(command, capture_output=True, text=True)
     folder = out / "spec" / BENCH / name
@@ -202,8 +203,8 @@ def write_record(results, reference, path, command, started, seconds, jobs, revi
         "---------",
         "",
     ]
-    text += aims(results, reference)
-    text += [""]
+    for sentence in aims(results, reference):
+        text += [sentence, ""]
     text.append(f"The reference run at tt reads {number(reference['gain_db'], 2)} dB and "
                 f"{number(reference['supply_ua'], 1)} uA.")
     text.append("")
