@@ -30,7 +30,10 @@ CLB      biasok 0    50f
 * The extracted core's devices lose their names, so each signal device of the core has a
 * shadow here with the same finger width and length and four times its fingers, whose
 * terminals follow the real nodes through unity controlled sources. The shadows draw nothing
-* from the receiver or its supply, and their own mismatch is half the real device's.
+* from the receiver or its supply, and their own mismatch is half the real device's. On the
+* schematic core the shadows' margins equal the real devices' at tt nominal, and came within
+* 2.0 mV for the pair, 0.5 mV for the tail and folding sources and 3.2 mV for the cascodes
+* over two mismatch samples at tt and slow_hot.
 * The transconductor's inner nets are xgm.dp in the schematic and xgm_dp in the extraction.
 * Each tap sums both names, and the absent one is held at 0 V by 1 Tohm, which takes about
 * 1 pA from the real one.
