@@ -33,8 +33,9 @@ CLB      biasok 0    50f
 * RG, folding sources, quad) are referred to the pins at 400 MHz, where their noise enters
 * before the commutation. A static LO passes only the band at the RF, while the commutating
 * quad also folds the image band and the bands at the LO's odd harmonics onto the IF, which
-* multiplies a single-sideband signal's input noise density by pi/2 (the sum over k odd of
-* 1/k^2 gives pi^2/8 in power for each sideband, against 1/2 for the wanted one alone).
+* multiplies a single-sideband signal's input noise density by pi/2. The band on either side
+* of each odd harmonic k folds with a power weight of 4/(pi k)^2, which sums to 1 over all
+* bands, against 4/pi^2 for the wanted band alone.
 * The load side (common gate, load, CM loop, bias lines) is read at the IF of 2 MHz and
 * referred through the conversion gain of a transient run as in the gain bench. The static
 * estimate of that gain (2/pi of the static-LO gain from the pair's gates at the IF times the
