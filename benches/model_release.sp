@@ -12,7 +12,7 @@ AMPLE-RX model run: PD release and power-down with the LO static
 Xcore    RFP RFN GBP GBN LOP LON IFP IFN VCAS VTAIL VBP VDD VSSC           rx_core
 Xcg      IFPC IFNC OUTPC OUTNC VBCG VDD                                    cg_stage
 Xload    OUTP OUTN CMFB CMFB VBN VBNC VCMO VBP RST PD VDD VSS              load_cmfb
-Xbias    PD VTAIL VCAS VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS          bias
+Xbias    PD VTAIL VCAS VCMI VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS     bias
 XCWIP    IFP   VSS   cap_cmim  w=1.6u  l=1.6u
 XCWIN    IFN   VSS   cap_cmim  w=1.6u  l=1.6u
 XCWOP    OUTP  VSS   cap_cmim  w=2.5u  l=2.5u

@@ -9,7 +9,7 @@ VDD      vdd   0     pwl(0 0 50u {vdd})
 VPD      pd    0     0
 
 * ---- Bias and its BIASOK load ---------------------------------------------------------------
-Xbias    pd vtail vcas vcmi vbp vbcg vbn vbnc vcmo biasok vdd 0          bias
+Xbias    pd vtail vcas vcmi vcmi vbp vbcg vbn vbnc vcmo biasok vdd 0     bias
 CLB      biasok 0    50f
 
 .control

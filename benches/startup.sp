@@ -17,7 +17,7 @@ AMPLE-RX bias start-up from supply ramps and PD release, receiver as load
 Xcore    RFP RFN VCMI VCMI LOP LON IFP IFN VCAS VTAIL VBP VDD VSSC          rx_core
 Xcg      IFP IFN OUTP OUTN VBCG VDD                                        cg_stage
 Xload    OUTP OUTN CMFB CMFB VBN VBNC VCMO VBP RST PD VDD VSS              load_cmfb
-Xbias    PD VTAIL VCAS VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS          bias
+Xbias    PD VTAIL VCAS VCMI VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS     bias
 XCWIP    IFP   VSS   cap_cmim  w=1.6u  l=1.6u
 XCWIN    IFN   VSS   cap_cmim  w=1.6u  l=1.6u
 XCWOP    OUTP  VSS   cap_cmim  w=2.5u  l=2.5u
@@ -96,7 +96,8 @@ set tailnode = xcore.xgm.tail
 * A reset drops the save list, so it is given again after every reset.
 set probes = ( time v(vdd) v(biasok) v(outp) v(outn) v(xdut.$tailnode) i(v.xdut.vpair) )
 set lines = ( v(xdut.vtail) v(xdut.vcas) v(xdut.vcmi) v(xdut.vbp) v(xdut.vbcg) v(xdut.vbn) v(xdut.vbnc) v(xdut.vcmo) )
-set devices = ( @n.xdut.xbias.xmb.nsg13_lv_nmos[ids] @n.xdut.xbias.xms.nsg13_lv_pmos[ids] @n.xdut.xbias.xma.nsg13_lv_nmos[gm] v(xdut.xbias.src_b) )
+set devices = ( @n.xdut.xbias.xmb12.nsg13_lv_nmos[ids] @n.xdut.xbias.xms.nsg13_lv_pmos[ids] v(xdut.xbias.src_b) )
+set levels = ( @n.xdut.xbias.xma1.nsg13_lv_nmos[gm] @n.xdut.xbias.xma1.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma1.nsg13_lv_nmos[gds] @n.xdut.xbias.xma2.nsg13_lv_nmos[gm] @n.xdut.xbias.xma2.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma2.nsg13_lv_nmos[gds] @n.xdut.xbias.xma3.nsg13_lv_nmos[gm] @n.xdut.xbias.xma3.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma3.nsg13_lv_nmos[gds] @n.xdut.xbias.xma4.nsg13_lv_nmos[gm] @n.xdut.xbias.xma4.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma4.nsg13_lv_nmos[gds] @n.xdut.xbias.xma5.nsg13_lv_nmos[gm] @n.xdut.xbias.xma5.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma5.nsg13_lv_nmos[gds] @n.xdut.xbias.xma6.nsg13_lv_nmos[gm] @n.xdut.xbias.xma6.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma6.nsg13_lv_nmos[gds] @n.xdut.xbias.xma7.nsg13_lv_nmos[gm] @n.xdut.xbias.xma7.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma7.nsg13_lv_nmos[gds] @n.xdut.xbias.xma8.nsg13_lv_nmos[gm] @n.xdut.xbias.xma8.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma8.nsg13_lv_nmos[gds] @n.xdut.xbias.xma9.nsg13_lv_nmos[gm] @n.xdut.xbias.xma9.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma9.nsg13_lv_nmos[gds] @n.xdut.xbias.xma10.nsg13_lv_nmos[gm] @n.xdut.xbias.xma10.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma10.nsg13_lv_nmos[gds] @n.xdut.xbias.xma11.nsg13_lv_nmos[gm] @n.xdut.xbias.xma11.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma11.nsg13_lv_nmos[gds] @n.xdut.xbias.xma12.nsg13_lv_nmos[gm] @n.xdut.xbias.xma12.nsg13_lv_nmos[gmb] @n.xdut.xbias.xma12.nsg13_lv_nmos[gds] )
 
 * ---- Runs ---------------------------------------------------------------------------------
 * Case -1 is the reference, held from the intended state with the supply up and PD low.
@@ -137,19 +138,85 @@ foreach case -1 1n 1u 100u 10m 0
   end
   set tag = _$label
   reset
-  save $probes $lines $devices
+  save $probes $lines $devices $levels
   tran $&tmax $&tstop 0 $&tmax
 
   * end values, taken in the run's own plot
   set run = $curplot
   let last      = length(time) - 1
   let t_now     = time[last]
-  let ia_all    = @n.xdut.xbias.xmb.nsg13_lv_nmos[ids]
+  let ia_all    = @n.xdut.xbias.xmb12.nsg13_lv_nmos[ids]
   let isu_all   = @n.xdut.xbias.xms.nsg13_lv_pmos[ids]
   let ia_now    = abs(ia_all[last])
   let isu_now   = abs(isu_all[last])
-  let gma_all   = @n.xdut.xbias.xma.nsg13_lv_nmos[gm]
-  let gmrb_now  = gma_all[last]*v(xdut.xbias.src_b)[last]/max(ia_now, 1e-12)
+
+  * MA is twelve levels in series with one gate. Its gm with the drain held is solved up the
+  * chain from each level's gm, gmb and gds: each inner node is a + b.i, and the drain's
+  * node at zero gives i.
+  let chain_a = 0
+  let chain_b = 0
+  let gm_k   = @n.xdut.xbias.xma1.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma1.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma1.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma2.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma2.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma2.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma3.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma3.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma3.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma4.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma4.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma4.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma5.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma5.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma5.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma6.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma6.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma6.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma7.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma7.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma7.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma8.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma8.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma8.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma9.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma9.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma9.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma10.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma10.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma10.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma11.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma11.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma11.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gm_k   = @n.xdut.xbias.xma12.nsg13_lv_nmos[gm]
+  let gmb_k  = @n.xdut.xbias.xma12.nsg13_lv_nmos[gmb]
+  let gds_k  = @n.xdut.xbias.xma12.nsg13_lv_nmos[gds]
+  let chain_a = chain_a + (-gm_k[last] + (gm_k[last] + gmb_k[last])*chain_a)/gds_k[last]
+  let chain_b = chain_b + (1 + (gm_k[last] + gmb_k[last])*chain_b)/gds_k[last]
+  let gma_now   = -chain_a/chain_b
+  let gmrb_now  = gma_now*v(xdut.xbias.src_b)[last]/max(ia_now, 1e-12)
   let ipair_now = i(v.xdut.vpair)[last]
   let ok_now    = v(biasok)[last]
   let vdd_now   = v(vdd)[last]

@@ -14,7 +14,7 @@ AMPLE-RX supply ramp of the whole macro, PD low, sequencer as gates
 Xcore    RFP RFN VCMI VCMI LOP LON IFP IFN VCAS VTAIL VBP VDD VSSC          rx_core
 Xcg      IFP IFN OUTP OUTN VBCG VDD                                        cg_stage
 Xload    OUTP OUTN CMFB CMFB VBN VBNC VCMO VBP RST PD VDD VSS              load_cmfb
-Xbias    PD VTAIL VCAS VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS          bias
+Xbias    PD VTAIL VCAS VCMI VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS     bias
 XCWIP    IFP   VSS   cap_cmim  w=1.6u  l=1.6u
 XCWIN    IFN   VSS   cap_cmim  w=1.6u  l=1.6u
 XCWOP    OUTP  VSS   cap_cmim  w=2.5u  l=2.5u

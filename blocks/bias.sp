@@ -2,7 +2,7 @@
 * bias.sp: constant-gm beta-multiplier bias with start-up and power-down
 * ==============================================================================
 
-.subckt bias PD VTAIL VCAS VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS
+.subckt bias PD VTAIL VCAS VCMI VCMIS VBP VBCG VBN VBNC VCMO BIASOK VDD VSS
 
 * ------------------------------------------------------------------------------
 * Power-down inverter
@@ -13,16 +13,59 @@ XPDN  PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.2u            $ logic
 * ------------------------------------------------------------------------------
 * Beta multiplier, K = 4
 * ------------------------------------------------------------------------------
+* MA and MB are composites of the pair's unit finger (1 um x 0.25 um): twelve
+* levels in series, each level 12 fingers in parallel for MA and 48 for MB. A
+* composite keeps the unit's W/L, so the constant-gm ratio to the pair holds,
+* at 144 times its area, which takes the unit current's sigma at slow from 17 %
+* to 2.4 %. The upper levels shield the lower ones from VBP, so the current
+* moves 0.7 % per 100 mV of supply at tt instead of 6 %. The mirrors are 4 x 4
+* composites of the folding-source finger, so VBP still sets one finger's
+* current. Without the drain-induced lift of a short MB the current at a given
+* RB is lower, so RB is shorter than before for the same current at tt.
+*
+* Common centroid, one row per level with dummies at both ends, the order
+* mirrored from one level to the next:
+*   NMOS level   (B B A B B) x 12
+*   PMOS level   A B B A B A A B
+*
 * Every PMOS mirror branch has its own series switch at 2 um per uA, so that the
 * switch drop (about 1 mV) is the same in every branch of the block.
-XSWA  pa   PD  VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u         $ PD switch, 2.25 uA
-XMPA  vgn  VBP pa    VDD sg13_lv_pmos w=1.85u l=1u           $ one finger of the folding sources, 2.25 uA
-XMA   vgn  vgn VSS   VSS sg13_lv_nmos w=1u    l=0.25u        $ one finger of the input pair
+XSWA  pa    PD    VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u        $ PD switch, 2.25 uA
+XMPA1 pa1   VBP   pa    VDD sg13_lv_pmos w=7.4u  l=1u   ng=4    $ mirror, source level
+XMPA2 pa2   VBP   pa1   VDD sg13_lv_pmos w=7.4u  l=1u   ng=4
+XMPA3 pa3   VBP   pa2   VDD sg13_lv_pmos w=7.4u  l=1u   ng=4
+XMPA4 vgn   VBP   pa3   VDD sg13_lv_pmos w=7.4u  l=1u   ng=4    $ mirror, drain level
+XMA1  na1   vgn   VSS   VSS sg13_lv_nmos w=12u   l=0.25u ng=12  $ MA, source level
+XMA2  na2   vgn   na1   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA3  na3   vgn   na2   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA4  na4   vgn   na3   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA5  na5   vgn   na4   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA6  na6   vgn   na5   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA7  na7   vgn   na6   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA8  na8   vgn   na7   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA9  na9   vgn   na8   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA10 na10  vgn   na9   VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA11 na11  vgn   na10  VSS sg13_lv_nmos w=12u   l=0.25u ng=12
+XMA12 vgn   vgn   na11  VSS sg13_lv_nmos w=12u   l=0.25u ng=12  $ MA, drain level
 
-XSWB  pb   PD  VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u         $ PD switch, 2.25 uA
-XMPB  VBP  VBP pb    VDD sg13_lv_pmos w=1.85u l=1u           $ diode of the VBP line
-XMB   VBP  vgn src_b VSS sg13_lv_nmos w=4u    l=0.25u ng=4   $ K = 4 fingers of MA
-XRB   src_b VSS VSS rhigh w=1u l=20u                          $ RB, sets IA = 2.25 uA at typical
+XSWB  pb    PD    VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u        $ PD switch, 2.25 uA
+XMPB1 pb1   VBP   pb    VDD sg13_lv_pmos w=7.4u  l=1u   ng=4    $ VBP diode, source level
+XMPB2 pb2   VBP   pb1   VDD sg13_lv_pmos w=7.4u  l=1u   ng=4
+XMPB3 pb3   VBP   pb2   VDD sg13_lv_pmos w=7.4u  l=1u   ng=4
+XMPB4 VBP   VBP   pb3   VDD sg13_lv_pmos w=7.4u  l=1u   ng=4    $ VBP diode, drain level
+XMB1  nb1   vgn   src_b VSS sg13_lv_nmos w=48u   l=0.25u ng=48  $ MB = 4 MA, source level
+XMB2  nb2   vgn   nb1   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB3  nb3   vgn   nb2   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB4  nb4   vgn   nb3   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB5  nb5   vgn   nb4   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB6  nb6   vgn   nb5   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB7  nb7   vgn   nb6   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB8  nb8   vgn   nb7   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB9  nb9   vgn   nb8   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB10 nb10  vgn   nb9   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB11 nb11  vgn   nb10  VSS sg13_lv_nmos w=48u   l=0.25u ng=48
+XMB12 VBP   vgn   nb11  VSS sg13_lv_nmos w=48u   l=0.25u ng=48  $ MB, drain level
+XRB   src_b VSS   VSS   rhigh w=2u l=34.6u                        $ RB, sets IA = 2.2 uA at typical; 2 um wide for about 0.8 % mismatch
 
 * ------------------------------------------------------------------------------
 * Start-up
@@ -129,16 +172,19 @@ XMT   ttail VTAIL VSS   VSS sg13_lv_nmos w=1.25u l=1u          $ one tail finger
 
 * The pair gates hang on VCMI through RG with 2 pF coupling capacitors each,
 * which the reference alone would take microseconds to charge after PD falls.
-* A two-stage follower sources tens of uA and rests at 2.2 uA.
+* A two-stage follower sources tens of uA and rests at 2.2 uA. Its feedback
+* input is the port VCMIS, wired to VCMI one level up, so that a bench can open
+* the loop there. Its offset moves VCMI and with it the pair's tail node, so
+* the input pair and mirror are sized for about 2 mV of sigma.
 XSWE  pota  PD    VDD   VDD sg13_lv_pmos w=2u    l=0.13u       $ PD switch
-XME1  xcmi  cmref tota  VSS sg13_lv_nmos w=2u    l=0.5u        $ input pair, weak inversion
-XME2  dota  VCMI  tota  VSS sg13_lv_nmos w=2u    l=0.5u        $ input pair, feedback side
-XMEP1 dota  dota  pota  VDD sg13_lv_pmos w=0.83u l=1u          $ mirror
-XMEP2 xcmi  dota  pota  VDD sg13_lv_pmos w=0.83u l=1u          $ mirror
+XME1  xcmi  cmref tota  VSS sg13_lv_nmos w=4u    l=4u   ng=2   $ input pair, 16 um2 for about 1 mV of Vth mismatch
+XME2  dota  VCMIS tota  VSS sg13_lv_nmos w=4u    l=4u   ng=2   $ input pair, feedback side
+XMEP1 dota  dota  pota  VDD sg13_lv_pmos w=4u    l=1u   ng=4   $ mirror; W/L 4 for a low Vsg keeps XME2 saturated at slow_hot
+XMEP2 xcmi  dota  pota  VDD sg13_lv_pmos w=4u    l=1u   ng=4   $ mirror
 XMET  tota  VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ 1.1 uA tail, one fixed-sink finger
-XCE   xcmi  VDD   cap_cmim w=7u l=7u                           $ compensation, dominant pole
+XCE   xcmi  VDD   cap_cmim w=10u l=10u                         $ compensation, dominant pole; 10 um peaks the phase margin
 XSWF  pfol  PD    VDD   VDD sg13_lv_pmos w=2u    l=0.13u       $ PD switch
-XMF   VCMI  xcmi  pfol  VDD sg13_lv_pmos w=1.66u l=1u ng=2     $ output
+XMF   VCMI  xcmi  pfol  VDD sg13_lv_pmos w=8u    l=1u   ng=8   $ output, about the mirror Vsg at twice its current
 XMFS  VCMI  VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ 1.1 uA output sink
 
 * ------------------------------------------------------------------------------

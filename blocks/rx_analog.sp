@@ -12,7 +12,7 @@
 Xcore    RFP RFN VCMI VCMI LOP LON IFP IFN VCAS VTAIL VBP VDD VSS          rx_core
 Xcg      IFP IFN OUTP OUTN VBCG VDD                                        cg_stage
 Xload    OUTP OUTN CMFB CMFB VBN VBNC VCMO VBP RST PD VDD VSS              load_cmfb
-Xbias    PD VTAIL VCAS VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS          bias
+Xbias    PD VTAIL VCAS VCMI VCMI VBP VBCG VBN VBNC VCMO BIASOK VDD VSS     bias
 
 * Wire loads
 XCWIP    IFP   VSS   cap_cmim  w=1.6u  l=1.6u     $ wire load, core to common gate

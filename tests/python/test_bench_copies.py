@@ -18,6 +18,12 @@ COPIES = {
         renames={("xload", 2): "cma", ("xload", 3): "cmg", ("xcwcm", 0): "cma"},
         extras={"vprobe": ("cma", "cmg"), "iprobe": ("vss", "cmg")},
     ),
+    "vcmi_loop": dict(
+        deck="benches/vcmi_loop.sp",
+        subckt="rx_analog_follower",
+        renames={("xbias", 4): "vcmis"},
+        extras={"vprobe": ("vcmi", "vcmis"), "iprobe": ("vss", "vcmis")},
+    ),
     "startup": dict(
         deck="benches/startup.sp",
         subckt="rx_analog_tap",
@@ -171,3 +177,10 @@ def test_undeclared_element_in_copy_fails(tmp_path):
                      "Vpair    VSSC  VSS   0\nRleak    VTAIL VSS   1g")
     found = differences(RX_ANALOG, deck, case["subckt"], case["renames"], case["extras"])
     assert "rleak in the copy only" in found
+
+
+def test_follower_probe_must_open_the_loop(tmp_path):
+    case = COPIES["vcmi_loop"]
+    deck = copy_with(tmp_path, case, "VCMI VCMIS VBP", "VCMI VCMI  VBP")
+    found = differences(RX_ANALOG, deck, case["subckt"], case["renames"], case["extras"])
+    assert any(line.startswith("xbias ") for line in found)
