@@ -20,8 +20,10 @@ XPDN  PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.2u            $ logic
 * to 2.4 %. The upper levels shield the lower ones from VBP, so the current
 * moves 0.7 % per 100 mV of supply at tt instead of 6 %. The mirrors are 4 x 4
 * composites of the folding-source finger, so VBP still sets one finger's
-* current. Without the drain-induced lift of a short MB the current at a given
-* RB is lower, so RB is shorter than before for the same current at tt.
+* current. A short MB used to draw more current as VBP rose, most at ff and
+* least at ss, so the composite's current is flatter over the corners. RB
+* keeps the current of the two slow corners, where headroom and linearity
+* run out, and tt and the fast corners run 16 % to 22 % lower than before.
 *
 * Common centroid, one row per level with dummies at both ends, the order
 * mirrored from one level to the next:
@@ -65,7 +67,7 @@ XMB9  nb9   vgn   nb8   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
 XMB10 nb10  vgn   nb9   VSS sg13_lv_nmos w=48u   l=0.25u ng=48
 XMB11 nb11  vgn   nb10  VSS sg13_lv_nmos w=48u   l=0.25u ng=48
 XMB12 VBP   vgn   nb11  VSS sg13_lv_nmos w=48u   l=0.25u ng=48  $ MB, drain level
-XRB   src_b VSS   VSS   rhigh w=2u l=34.6u                        $ RB, sets IA = 2.2 uA at typical; 2 um wide for about 0.8 % mismatch
+XRB   src_b VSS   VSS   rhigh w=2u l=40u                        $ RB, sets IA = 1.84 uA at typical; 2 um wide for about 0.8 % mismatch
 
 * ------------------------------------------------------------------------------
 * Start-up
