@@ -18,7 +18,7 @@ XPDN  PDB PD VSS VSS sg13_lv_nmos w=0.15u l=0.2u            $ logic
 * composite keeps the unit's W/L, so the constant-gm ratio to the pair holds,
 * at 144 times its area, which takes the unit current's sigma at slow from 17 %
 * to 2.4 %. The upper levels shield the lower ones from VBP, so the current
-* moves 0.7 % per 100 mV of supply at tt instead of 6 %. The mirrors are 4 x 4
+* moves 0.5 % per 100 mV of supply at tt instead of 6 %. The mirrors are 4 x 4
 * composites of the folding-source finger, so VBP still sets one finger's
 * current. A short MB used to draw more current as VBP rose, most at ff and
 * least at ss, so the composite's current is flatter over the corners. RB
