@@ -29,9 +29,9 @@ DEVICES = [
     ("load_cmfb",  "xm21", "controlled sink"),
     ("load_cmfb",  "xm23", "CM amplifier tail"),
     ("load_cmfb",  "xm24", "CM amplifier sense input"),
-    ("bias",       "xma",  "multiplier unit"),
-    ("bias",       "xmb",  "multiplier K = 4 device"),
-    ("bias",       "xmpb", "VBP diode"),
+    ("bias",       "xma12", "multiplier unit, drain level"),
+    ("bias",       "xmb12", "multiplier K = 4 device, drain level"),
+    ("bias",       "xmpb4", "VBP diode, drain level"),
     ("bias",       "xmf",  "VCMI follower output"),
     ("bias",       "xms",  "start-up injector"),
 ]

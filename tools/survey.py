@@ -229,8 +229,8 @@ def write_record(results, path, command, started, seconds, jobs, revision, chang
         "Both transients are judged on their last point. The reference must hold its own "
         "windows, and the release run is judged against the reference, as the following "
         "table gives. The bias lines are VTAIL, VCAS, VCMI, VBP, VBCG, VBN, VBNC and VCMO, "
-        "and the multiplier current is the drain current of XMB, the multiplier's K = 4 "
-        "device. A combination fails on any window missed or on a transient that stops early, "
+        "and the multiplier current is the drain current of XMB12, the drain level of the "
+        "multiplier's K = 4 composite. A combination fails on any window missed or on a transient that stops early, "
         "and could not run when signoff exits with an error or the bench prints no "
         "start_failures.",
         "",
