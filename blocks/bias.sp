@@ -100,32 +100,70 @@ XSHN2 lack  shortb VSS  VSS sg13_lv_nmos w=0.15u l=0.2u        $ logic
 * VCMI and VCAS are pair and cascode diodes standing on them, so the real tail
 * and pair see the same drops. Quarter-current branches keep the bias current
 * down.
+*
+* Every replica device is an n x n composite of its unit: n devices in series,
+* each of n fingers, which keeps the unit's W/L and density at n^2 times its
+* area and lets a layout interleave the fingers with the signal device's. The
+* triode devices are short units, whose drop rises at the cold corners and
+* falls at the hot ones: x then sits low enough at slow_hot for the pair to keep
+* its margin under a VCAS that meets VDD, and high enough at fast_cold for the
+* tail. 30 mismatch samples at slow_hot and fast_cold, with every signal
+* device's Vds - Vdsat printed, size them.
 XSW1  p1    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
 XMP1  g1    VBP   p1    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
-XMD1  g1    g1    x     VSS sg13_lv_nmos w=0.31u l=1u          $ tail diode, quarter finger
-XMT1  x     g1    VSS   VSS sg13_lv_nmos w=0.15u l=1u          $ triode, carries 1.25 IA
+XMD1  g1    g1    md1a  VSS sg13_lv_nmos w=0.93u  l=1u    ng=3 $ tail diode, quarter finger, 3 x 3
+XMD1B md1a  g1    md1b  VSS sg13_lv_nmos w=0.93u  l=1u    ng=3
+XMD1C md1b  g1    x     VSS sg13_lv_nmos w=0.93u  l=1u    ng=3
+XMT1  x     g1    mt1a  VSS sg13_lv_nmos w=0.6u   l=0.18u ng=4 $ triode, carries 1.25 IA; 0.18 um units set x's corner spread
+XMT1B mt1a  g1    mt1b  VSS sg13_lv_nmos w=0.6u   l=0.18u ng=4
+XMT1C mt1b  g1    mt1c  VSS sg13_lv_nmos w=0.6u   l=0.18u ng=4
+XMT1D mt1c  g1    mt1d  VSS sg13_lv_nmos w=0.6u   l=0.18u ng=4
+XMT1E mt1d  g1    mt1e  VSS sg13_lv_nmos w=0.6u   l=0.18u ng=4
+XMT1F mt1e  g1    mt1f  VSS sg13_lv_nmos w=0.6u   l=0.18u ng=4
+XMT1G mt1f  g1    VSS   VSS sg13_lv_nmos w=0.6u   l=0.18u ng=4
 
 XSW2  p2    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
 XMPI  cmref VBP   p2    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
-XMI   cmref cmref x     VSS sg13_lv_nmos w=0.25u l=0.25u       $ pair diode, quarter finger
+XMI   cmref cmref mia   VSS sg13_lv_nmos w=1u     l=0.25u ng=4 $ pair diode, quarter finger, 4 x 4
+XMIB  mia   cmref mib   VSS sg13_lv_nmos w=1u     l=0.25u ng=4
+XMIC  mib   cmref mic   VSS sg13_lv_nmos w=1u     l=0.25u ng=4
+XMID  mic   cmref x     VSS sg13_lv_nmos w=1u     l=0.25u ng=4
 
 XSW3  p3    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
 XMP3  g3    VBP   p3    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
-XMD3  g3    g3    y     VSS sg13_lv_nmos w=0.25u l=0.25u       $ pair diode, quarter finger
-XMT3  y     g3    y1    VSS sg13_lv_nmos w=0.15u l=0.25u       $ triode, carries 0.75 IA
-XMT3B y1    g3    y2    VSS sg13_lv_nmos w=0.15u l=0.25u       $ triode, second third
-XMT3C y2    g3    x     VSS sg13_lv_nmos w=0.15u l=0.25u       $ triode, last third
+XMD3  g3    g3    md3a  VSS sg13_lv_nmos w=1u     l=0.25u ng=4 $ pair diode, quarter finger, 4 x 4
+XMD3B md3a  g3    md3b  VSS sg13_lv_nmos w=1u     l=0.25u ng=4
+XMD3C md3b  g3    md3c  VSS sg13_lv_nmos w=1u     l=0.25u ng=4
+XMD3D md3c  g3    y     VSS sg13_lv_nmos w=1u     l=0.25u ng=4
+XMT3  y     g3    mt3a  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3 $ triode, carries 0.75 IA; eleven in series set the pair's margin
+XMT3B mt3a  g3    mt3b  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3C mt3b  g3    mt3c  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3D mt3c  g3    mt3d  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3E mt3d  g3    mt3e  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3F mt3e  g3    mt3f  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3G mt3f  g3    mt3g  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3H mt3g  g3    mt3h  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3I mt3h  g3    mt3i  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3J mt3i  g3    mt3j  VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
+XMT3K mt3j  g3    x     VSS sg13_lv_nmos w=0.45u  l=0.25u ng=3
 
 XSWC  pcas  PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
 XMPC  VCAS  VBP   pcas  VDD sg13_lv_pmos w=0.92u l=1u          $ half folding-source finger
-XMC   VCAS  VCAS  y     VSS sg13_lv_nmos w=0.25u l=0.25u       $ cascode diode, half finger
+XMC   VCAS  VCAS  mca   VSS sg13_lv_nmos w=1u     l=0.25u ng=4 $ cascode diode, half finger, 4 x 4
+XMCB  mca   VCAS  mcb   VSS sg13_lv_nmos w=1u     l=0.25u ng=4
+XMCC  mcb   VCAS  mcc   VSS sg13_lv_nmos w=1u     l=0.25u ng=4
+XMCD  mcc   VCAS  y     VSS sg13_lv_nmos w=1u     l=0.25u ng=4
 
 * VTAIL: one tail finger under one pair finger gated by cmref, so the tail unit
 * runs at the real tail node's voltage.
 XSWT  ptail PD    VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u       $ PD switch, 2.25 uA
 XMPT  VTAIL VBP   ptail VDD sg13_lv_pmos w=1.85u l=1u          $ one folding-source finger
-XMTX  VTAIL cmref ttail VSS sg13_lv_nmos w=1u    l=0.25u       $ one pair finger
-XMT   ttail VTAIL VSS   VSS sg13_lv_nmos w=1.25u l=1u          $ one tail finger
+XMT   ttail VTAIL mta   VSS sg13_lv_nmos w=3.75u  l=1u    ng=3 $ one tail finger, 3 x 3
+XMTB  mta   VTAIL mtb   VSS sg13_lv_nmos w=3.75u  l=1u    ng=3
+XMTC  mtb   VTAIL VSS   VSS sg13_lv_nmos w=3.75u  l=1u    ng=3
+XMTX  VTAIL cmref mtxa  VSS sg13_lv_nmos w=3u     l=0.25u ng=3 $ one pair finger, 3 x 3
+XMTXB mtxa  cmref mtxb  VSS sg13_lv_nmos w=3u     l=0.25u ng=3
+XMTXC mtxb  cmref ttail VSS sg13_lv_nmos w=3u     l=0.25u ng=3
 
 * The pair gates hang on VCMI through RG with 2 pF coupling capacitors each,
 * which the reference alone would take microseconds to charge after PD falls.
@@ -154,23 +192,36 @@ XMFS  VCMI  VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ 1.1 uA output s
 XSW5  p5    PD    VDD   VDD sg13_lv_pmos w=1.2u  l=0.13u       $ PD switch, 0.56 uA
 XMP5  g5    VBP   p5    VDD sg13_lv_pmos w=0.46u l=1u          $ quarter folding-source finger
 XMD5  g5    g5    s     VSS sg13_lv_nmos w=2.25u l=8u          $ fixed-sink diode, half finger
-XMT5  s     g5    VSS   VSS sg13_lv_nmos w=0.345u l=0.5u       $ triode, carries 3.25 IA; short under the 8 um diode, so s rises at the cold corners; W sets the sinks' margin
+XMT5  s     g5    mt5a  VSS sg13_lv_nmos w=1.035u l=0.5u  ng=3 $ triode, carries 3.25 IA; short under the 8 um diode, so s rises at the cold corners; W sets the sinks' margin
+XMT5B mt5a  g5    mt5b  VSS sg13_lv_nmos w=1.035u l=0.5u  ng=3
+XMT5C mt5b  g5    VSS   VSS sg13_lv_nmos w=1.035u l=0.5u  ng=3
 
 XSWD  pbnc  PD    VDD   VDD sg13_lv_pmos w=4.5u  l=0.13u       $ PD switch, 2.25 uA
 XMPD  VBNC  VBP   pbnc  VDD sg13_lv_pmos w=1.85u l=1u          $ one folding-source finger
-XMD   VBNC  VBNC  s     VSS sg13_lv_nmos w=1.72u l=0.5u        $ sink-cascode diode, one unit; area sets VBNC's mismatch
+XMD   VBNC  VBNC  mda   VSS sg13_lv_nmos w=5.16u  l=0.5u  ng=3 $ sink-cascode diode, one unit, 3 x 3
+XMDB  mda   VBNC  mdb   VSS sg13_lv_nmos w=5.16u  l=0.5u  ng=3
+XMDC  mdb   VBNC  s     VSS sg13_lv_nmos w=5.16u  l=0.5u  ng=3
 
 XSWO  pcmo  PD    VDD   VDD sg13_lv_pmos w=9u    l=0.13u       $ PD switch, 4.5 uA
 XMPO  g7    VBP   pcmo  VDD sg13_lv_pmos w=3.7u  l=1u   ng=2   $ two folding-source fingers
-XMD7  g7    g7    VCMO  VSS sg13_lv_nmos w=3.44u l=0.5u        $ sink-cascode diode, two units; area sets VCMO's mismatch
-XMT7  VCMO  g7    s7a   VSS sg13_lv_nmos w=0.95u l=0.25u       $ triode, three in series; shorter than the diode, so its drop grows at the cold corners; W sets the cascodes' margin
-XMT7B s7a   g7    s7b   VSS sg13_lv_nmos w=0.95u l=0.25u       $ triode
-XMT7C s7b   g7    s     VSS sg13_lv_nmos w=0.95u l=0.25u       $ triode
+XMD7  g7    g7    md7a  VSS sg13_lv_nmos w=10.32u l=0.5u  ng=6 $ sink-cascode diode, two units, 3 x 3
+XMD7B md7a  g7    md7b  VSS sg13_lv_nmos w=10.32u l=0.5u  ng=6
+XMD7C md7b  g7    VCMO  VSS sg13_lv_nmos w=10.32u l=0.5u  ng=6
+XMT7  VCMO  g7    mt7a  VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6 $ triode, minimum-length units, so VCMO rises at the cold corners and falls at the hot ones; W/L sets the cascodes' margin
+XMT7B mt7a  g7    mt7b  VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6
+XMT7C mt7b  g7    mt7c  VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6
+XMT7D mt7c  g7    mt7d  VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6
+XMT7E mt7d  g7    mt7e  VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6
+XMT7F mt7e  g7    mt7f  VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6
+XMT7G mt7f  g7    mt7g  VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6
+XMT7H mt7g  g7    s     VSS sg13_lv_nmos w=5.7u   l=0.13u ng=6
 
 * VBN: one fixed-sink finger under a sink-cascode unit gated by VBNC
 XSWN  pbn   PD    VDD   VDD sg13_lv_pmos w=2.2u  l=0.13u       $ PD switch, 1.1 uA
 XMPN  VBN   VBP   pbn   VDD sg13_lv_pmos w=0.92u l=1u          $ half folding-source finger
-XMNC  VBN   VBNC  snk   VSS sg13_lv_nmos w=0.86u l=0.5u        $ sink-cascode, half unit
+XMNC  VBN   VBNC  mnca  VSS sg13_lv_nmos w=2.58u  l=0.5u  ng=3 $ sink-cascode, half unit, 3 x 3
+XMNCB mnca  VBNC  mncb  VSS sg13_lv_nmos w=2.58u  l=0.5u  ng=3
+XMNCC mncb  VBNC  snk   VSS sg13_lv_nmos w=2.58u  l=0.5u  ng=3
 XMN   snk   VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ one fixed-sink finger, 1.1 uA
 
 * ------------------------------------------------------------------------------
@@ -178,12 +229,21 @@ XMN   snk   VBN   VSS   VSS sg13_lv_nmos w=4.5u  l=8u          $ one fixed-sink 
 * ------------------------------------------------------------------------------
 * f replicates the folding node from VDD, so IFP sits one folding-source
 * saturation voltage plus margin below VDD.
-XMT9  f     g9    f9    VDD sg13_lv_pmos w=0.28u l=1u          $ triode, carries 0.5 IA
-XMT9B f9    g9    VDD   VDD sg13_lv_pmos w=0.28u l=1u          $ triode, second half
-XMD9  g9    g9    f     VDD sg13_lv_pmos w=0.46u l=1u          $ folding-source diode, quarter finger
+XMT9  f     g9    mt9a  VDD sg13_lv_pmos w=0.45u  l=0.5u  ng=3 $ triode, carries 0.5 IA; W/L shares VDD - VCMO between the folding sources and the common-gate devices
+XMT9B mt9a  g9    mt9b  VDD sg13_lv_pmos w=0.45u  l=0.5u  ng=3
+XMT9C mt9b  g9    mt9c  VDD sg13_lv_pmos w=0.45u  l=0.5u  ng=3
+XMT9D mt9c  g9    mt9d  VDD sg13_lv_pmos w=0.45u  l=0.5u  ng=3
+XMT9E mt9d  g9    mt9e  VDD sg13_lv_pmos w=0.45u  l=0.5u  ng=3
+XMT9F mt9e  g9    mt9f  VDD sg13_lv_pmos w=0.45u  l=0.5u  ng=3
+XMT9G mt9f  g9    VDD   VDD sg13_lv_pmos w=0.45u  l=0.5u  ng=3
+XMD9  g9    g9    md9a  VDD sg13_lv_pmos w=1.38u  l=1u    ng=3 $ folding-source diode, quarter finger, 3 x 3
+XMD9B md9a  g9    md9b  VDD sg13_lv_pmos w=1.38u  l=1u    ng=3
+XMD9C md9b  g9    f     VDD sg13_lv_pmos w=1.38u  l=1u    ng=3
 XSW9  g9    PDB   d9    VSS sg13_lv_nmos w=0.5u  l=0.13u       $ PD switch
 XMS9  d9    VBN   VSS   VSS sg13_lv_nmos w=2.25u l=8u          $ 0.56 uA, half fixed-sink finger
-XMG   VBCG  VBCG  f     VDD sg13_lv_pmos w=1.29u l=0.25u       $ common-gate diode, quarter unit
+XMG   VBCG  VBCG  mga   VDD sg13_lv_pmos w=3.87u  l=0.25u ng=3 $ common-gate diode, quarter unit, 3 x 3
+XMGB  mga   VBCG  mgb   VDD sg13_lv_pmos w=3.87u  l=0.25u ng=3
+XMGC  mgb   VBCG  f     VDD sg13_lv_pmos w=3.87u  l=0.25u ng=3
 XSWG  VBCG  PDB   dcg   VSS sg13_lv_nmos w=0.5u  l=0.13u       $ PD switch
 XMGN  dcg   VBN   VSS   VSS sg13_lv_nmos w=2.25u l=8u          $ 0.56 uA, half fixed-sink finger
 

@@ -24,16 +24,16 @@ XM22     SN    CMG   VSS   VSS  sg13_lv_nmos  w=16u  l=4u    ng=4
 
 * Common-mode amplifier. VCMO reaches 0.55 V at 1.08 V and 85 C, so the input pair is PMOS
 * with its body on its source and a long, narrow tail that needs under 0.1 V. Its high-impedance
-* output drives the controlled sinks, and CC from each output to CMG splits the poles like a
-* Miller capacitor: the unity-gain frequency is the pair's gm over CC. CC is invisible to the
-* differential signal, since the two outputs' currents cancel at CMG.
+* output drives the controlled sinks. CC runs from the sense node CMS to CMG and splits the poles
+* like a Miller capacitor. CMS is the centre tap of RL, which a differential signal does not
+* move, so CC does not load the outputs.
 XM23     CT    VBP   VDD   VDD  sg13_lv_pmos  w=0.3u l=4u            $ tail, about 0.1 uA at typical
-XM24     CD    CMS   CT    CT   sg13_lv_pmos  w=4u   l=0.5u          $ sense input
-XM25     CMA   VCMO  CT    CT   sg13_lv_pmos  w=4u   l=0.5u          $ reference input
+XM24     CD    CMS   CT    CT   sg13_lv_pmos  w=16u  l=0.5u  ng=4   $ sense input; wide, so its Vsg leaves the tail room at slow_hot
+XM25     CMA   VCMO  CT    CT   sg13_lv_pmos  w=16u  l=0.5u  ng=4   $ reference input
 XM26     CD    CD    VSS   VSS  sg13_lv_nmos  w=1u   l=2u            $ load diode
 XM27     CMA   CD    VSS   VSS  sg13_lv_nmos  w=1u   l=2u            $ load mirror, amplifier output
-XCCP     OUTP  CMG   cap_cmim  w=14u  l=14u        $ 200 fF, pole splitting
-XCCN     OUTN  CMG   cap_cmim  w=14u  l=14u
+XCCP     CMS   CMG   cap_cmim  w=14u  l=14u        $ 200 fF, pole splitting
+XCCN     CMS   CMG   cap_cmim  w=14u  l=14u
 
 * Reset switch and power-down pull-downs
 XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 184 kohm
