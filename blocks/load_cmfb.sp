@@ -22,11 +22,13 @@ XM20     SN    VBN   VSS   VSS  sg13_lv_nmos  w=27u   l=8u    ng=6
 XM21     SP    CMG   VSS   VSS  sg13_lv_nmos  w=16u  l=4u    ng=4
 XM22     SN    CMG   VSS   VSS  sg13_lv_nmos  w=16u  l=4u    ng=4
 
-* Common-mode amplifier. VCMO reaches 0.55 V at 1.08 V and 85 C, so the input pair is PMOS
+* Common-mode amplifier. VCMO reaches 0.53 V at 1.08 V and 85 C, so the input pair is PMOS
 * with its body on its source and a long, narrow tail that needs under 0.1 V. Its high-impedance
 * output drives the controlled sinks. CC runs from the sense node CMS to CMG and splits the poles
 * like a Miller capacitor. CMS is the centre tap of RL, which a differential signal does not
-* move, so CC does not load the outputs.
+* move, so CC does not load the outputs: with CC moved here from the outputs, the gain bench
+* at slow rose from 18.45 dB to 20.69 dB, and the differential output impedance with the LO
+* static falls 3 dB at 6.9 MHz at tt and 4.9 MHz at slow and fast_cold (revision 02d76be).
 XM23     CT    VBP   VDD   VDD  sg13_lv_pmos  w=0.3u l=4u            $ tail, about 0.1 uA at typical
 XM24     CD    CMS   CT    CT   sg13_lv_pmos  w=16u  l=0.5u  ng=4   $ sense input; wide, so its Vsg leaves the tail room at slow_hot
 XM25     CMA   VCMO  CT    CT   sg13_lv_pmos  w=16u  l=0.5u  ng=4   $ reference input
