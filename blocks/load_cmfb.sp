@@ -5,8 +5,8 @@
 .subckt load_cmfb OUTP OUTN CMA CMG VBN VBNC VCMO VBP RST PD VDD VSS
 
 * Gain resistors, centre tap senses the common mode
-XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=65u    $ 92 kohm, half of RL
-XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=65u    $ 92 kohm
+XRLP     OUTP  CMS   VSS  rhigh  w=1u    l=52u    $ 74 kohm, half of RL; the output pole stays at 6 MHz or more with rhigh at wcs and -20 C
+XRLN     OUTN  CMS   VSS  rhigh  w=1u    l=52u    $ 74 kohm
 
 * Sink cascodes
 XM17     OUTP  VBNC  SP    VSS  sg13_lv_nmos  w=12u   l=0.5u  ng=6   $ 14 uA at tt, low saturation voltage for swing
@@ -26,9 +26,10 @@ XM22     SN    CMG   VSS   VSS  sg13_lv_nmos  w=16u  l=4u    ng=4
 * with its body on its source and a long, narrow tail that needs under 0.1 V. Its high-impedance
 * output drives the controlled sinks. CC runs from the sense node CMS to CMG and splits the poles
 * like a Miller capacitor. CMS is the centre tap of RL, which a differential signal does not
-* move, so CC does not load the outputs: with CC moved here from the outputs, the gain bench
-* at slow rose from 18.45 dB to 20.69 dB, and the differential output impedance with the LO
-* static falls 3 dB at 6.9 MHz at tt and 4.9 MHz at slow and fast_cold (revision 02d76be).
+* move, so CC does not load the outputs. With CC on the outputs the gain bench read 18.45 dB at
+* slow (revision c06ae73); with CC here and RL of 2 x 65 um it read 20.69 dB (revision 02d76be),
+* and with RL of 2 x 52 um the ifband bench puts the IF bandwidth at 6.16 MHz at slow and
+* 8.54 MHz at tt.
 XM23     CT    VBP   VDD   VDD  sg13_lv_pmos  w=0.3u l=4u            $ tail, about 0.1 uA at typical
 XM24     CD    CMS   CT    CT   sg13_lv_pmos  w=16u  l=0.5u  ng=4   $ sense input; wide, so its Vsg leaves the tail room at slow_hot
 XM25     CMA   VCMO  CT    CT   sg13_lv_pmos  w=16u  l=0.5u  ng=4   $ reference input
@@ -38,7 +39,7 @@ XCCP     CMS   CMG   cap_cmim  w=14u  l=14u        $ 200 fF, pole splitting
 XCCN     CMS   CMG   cap_cmim  w=14u  l=14u
 
 * Reset switch and power-down pull-downs
-XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 184 kohm
+XM30     OUTP  RST   OUTN  VSS  sg13_lv_nmos  w=2u   l=0.13u         $ 1 kohm across 148 kohm
 XM31     OUTP  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
 XM32     OUTN  PD    VSS   VSS  sg13_lv_nmos  w=0.5u l=0.13u
 XM33     CMA   PD    VSS   VSS  sg13_lv_nmos  w=0.3u l=0.13u

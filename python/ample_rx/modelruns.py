@@ -33,6 +33,12 @@ GAIN_RF = 402e6
 GAIN_IF = 2e6
 GAIN_WINDOW = (0.3e-6, 0.8e-6)
 
+# The model's outputs carry the commuted current's products at the LO's odd harmonics with
+# only the limiter's load to filter them, and at the deck's 20 ps largest step their
+# integration error lands IM3 products far above the converged ones (model at tt, revision
+# 0c7bc3f: -27.56 dBm at 20 ps, -13.11 dBm at 10 ps, -12.23 dBm at 5 ps and at 2.5 ps).
+MODEL_TWO_TONE_STEP = "5p"
+
 # two-tone bench: -50 dBm a tone, one whole period of the spacing after 0.5 us
 LO = 400e6
 TONES = (401e6, 401.25e6)
@@ -325,10 +331,17 @@ def model_parameters(header, netlist, folder):
 
 # ---- Receiver decks ----------------------------------------------------------------------
 
-def receiver_deck(source, header, record, receiver, netlist=None):
+def receiver_deck(source, header, record, receiver, netlist=None, max_step=None):
     """A bench deck around rx_analog with its receiver as the model or the transistors."""
     text = Path(source).read_text()
     lines = text.splitlines()
+    if max_step:
+        runs = [index for index, line in enumerate(lines)
+                if re.match(r"^\s*tran\s+\S+\s+\S+\s+0\s+\S+\s*$", line, re.IGNORECASE)]
+        if len(runs) != 1:
+            raise MeasureError(f"{source}: {len(runs)} tran lines with a largest step, one expected")
+        words = lines[runs[0]].split()
+        lines[runs[0]] = " ".join([words[0], max_step, words[2], "0", max_step])
     includes = [index for index, line in enumerate(lines)
                 if re.match(r"^\s*\.include\s+\S*rx_analog\.sp\s*$", line, re.IGNORECASE)]
     instances = [index for index, line in enumerate(lines)
@@ -362,10 +375,10 @@ def receiver_deck(source, header, record, receiver, netlist=None):
     return complete("\n".join(lines), header, [netlist])
 
 
-def run_receiver(source, header, folder, record, receiver, netlist=None):
+def run_receiver(source, header, folder, record, receiver, netlist=None, max_step=None):
     folder = Path(folder)
     deck = folder / Path(record).with_suffix(".sp").name
-    deck.write_text(receiver_deck(source, header, record, receiver, netlist))
+    deck.write_text(receiver_deck(source, header, record, receiver, netlist, max_step))
     _, seconds = simulate(deck, deck.with_suffix(".log"))
     return folder / record, seconds
 
@@ -392,7 +405,7 @@ def model_bench(header, netlist, folder, vdd):
                                      "gain.txt", "transistor", netlist)
         values = model_parameters(header, netlist, folder)
         two_tone, _ = run_receiver(BENCHES / "two_tone.sp", header, folder,
-                                   "model_two_tone.txt", "model")
+                                   "model_two_tone.txt", "model", max_step=MODEL_TWO_TONE_STEP)
         iip3 = iip3_of(two_tone)
         model_gain, _ = run_receiver(BENCHES / "gain.sp", header, folder,
                                      "model_gain.txt", "model")

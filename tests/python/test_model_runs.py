@@ -93,6 +93,28 @@ def test_model_deck_replaces_the_receiver(tmp_path, monkeypatch):
     assert "tran 10p 4.5u 0 20p" in text
 
 
+def test_model_deck_takes_a_largest_step(tmp_path, monkeypatch):
+    osdi = tmp_path / "ample_rx.osdi"
+    osdi.write_text("")
+    monkeypatch.setattr(modelruns, "OSDI", osdi)
+    text = modelruns.receiver_deck(ROOT / "benches" / "two_tone.sp", header(tmp_path),
+                                   "model_two_tone.txt", "model", max_step="5p")
+    assert "\ntran 5p 4.5u 0 5p\n" in text
+    assert "20p" not in text
+
+
+def test_largest_step_needs_one_tran_line(tmp_path, monkeypatch):
+    osdi = tmp_path / "ample_rx.osdi"
+    osdi.write_text("")
+    monkeypatch.setattr(modelruns, "OSDI", osdi)
+    source = (ROOT / "benches" / "two_tone.sp").read_text()
+    deck = tmp_path / "two_tone.sp"
+    deck.write_text(source.replace("tran 10p 4.5u 0 20p", "tran 10p 4.5u 0 20p\ntran 10p 1u 0 20p"))
+    with pytest.raises(MeasureError, match="2 tran lines"):
+        modelruns.receiver_deck(deck, header(tmp_path), "model_two_tone.txt", "model",
+                                max_step="5p")
+
+
 def test_model_deck_without_compiled_model_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(modelruns, "OSDI", tmp_path / "none.osdi")
     with pytest.raises(MeasureError, match="make model"):
