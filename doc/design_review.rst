@@ -197,3 +197,82 @@ the corners slow_hot and fast_cold, and no limit was eased. Each fix has a note 
      - The resistor is gone and the bench reads the injector's drain current; the bench
        copies of rx_analog are compared with it by a test.
      - tests/python/test_bench_copies.py; startup row
+
+4. Review of the signed-off design
+==================================
+
+The design signed off on the nominal die at the five locked corners. It was then run outside
+CI with 30 fixed-seed mismatch samples at slow, tt and slow_hot, with the gain bench at the 90
+corner combinations and with two tones at the five corners, which found the cases below. No
+limit was eased. Each fix has a note in doc/notes, and each case is now judged by a row of
+signoff/ample_rx.toml or by a recorded make target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 32 25
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - blocker
+     - The beta multiplier was one finger of the pair's unit against four, under
+       single-finger mirrors. Over 30 samples at slow its unit current spanned 0.59 uA to
+       1.41 uA (sigma 19 %), the gain bench read 13.24 dB in one draw at slow, and 4 of 30
+       samples at tt drew over 100 uA.
+     - MA and MB are 12-level series stacks of 12 and 48 unit fingers a level, and the
+       mirror devices 4 x 4 composites of the folding-source finger, so the unit keeps its
+       density at 144 times the area. Unit current sigma 2.41 % over 30 samples at slow. RB
+       of 40 um keeps the slow corners' current (note on the multiplier's mismatch).
+     - rows conv_gain_mismatch (10 samples at slow) and active_power_mismatch (30 samples
+       at tt)
+   * - D2
+     - major
+     - Under mismatch at slow_hot the common-gate devices reached -28.6 mV of Vds - Vdsat,
+       the pair about 0 mV, the CM amplifier's tail -8 mV and the sink stack 7.6 mV, set by
+       replicas 0.15 um to 1.3 um wide.
+     - Every replica diode an n x n composite of its unit at 9 to 16 times the area, triode
+       devices from short units, a wider CM input pair for the tail's room, and a follower
+       with a 2 mV offset sigma (note on the replicas).
+     - row signal_margin (30 samples at slow_hot and fast_cold, every signal device, the
+       core's devices through shadow devices in the offset bench)
+   * - D3
+     - major
+     - The CM amplifier's compensation capacitors loaded each output by 200 fF, since CMG
+       does not move for a differential signal. The output pole sat near 2.3 MHz at slow.
+     - The capacitors run from the sense node CMS, and the comment is corrected. With them
+       off the outputs the pole still sat at 4.96 MHz at slow and fast_cold, so RL is now
+       2 x 52 um (note on the CM compensation and output pole).
+     - rows if_bandwidth (6 MHz at every corner) and cm_stability
+   * - D4
+     - major
+     - The noise row referred the whole chain at 400 MHz with the LO static: 41 % of it was
+       the sinks' induced gate noise, and the commutation's folding was left out.
+     - in_noise_nv is the core's part at 400 MHz times pi/2 for the folding; the load side
+       at 2 MHz through the conversion gain and the total are printed beside it, all three
+       labelled estimates (note on the noise estimate).
+     - noise row; figures load_noise_nv and total_noise_nv of the noise bench
+   * - D5
+     - major
+     - Over the 90 combinations the gain spanned 18.45 dB to 23.42 dB and the supply current
+       42.9 uA to 198.9 uA; the multiplier's current rose 6 % per 100 mV of supply at tt.
+     - The stacked multiplier shields its lower levels from VBP: 0.47 % per 100 mV at tt and
+       0.51 % at fast. The output pole no longer depends on the CM capacitors (D3).
+     - ``make corners90`` (record Gain over the Corner Combinations); startup bench's
+       references at 1.08 V and 1.32 V
+   * - D6
+     - major
+     - The VCMI follower is a two-stage feedback amplifier and no run showed its stability.
+     - Its feedback input is its own port (VCMIS), wired to VCMI in rx_analog, so a bench copy
+       opens the loop with a Tian probe. Each probe copy has its own sources (note on the
+       follower's loop).
+     - row vcmi_stability (45 deg at every corner); tests/python/test_bench_copies.py
+   * - D7
+     - minor
+     - The README, datasheet and plots named a machine's temporary folder as the run behind
+       their figures.
+     - doc/tables.py, doc/operating_points.py and doc/plots.py name the run by its command
+       and revision.
+     - reading the generated tables and captions
