@@ -92,9 +92,10 @@ XSM6     sh_fn  sh_vbp   sh_vdd   sh_vdd  sg13_lv_pmos  w=111u  l=1u     ng=60  
 * Means over 40 whole LO periods, after ten output time constants. The sink stack margin is
 * the least Vds - Vdsat of the sink cascodes and fixed sinks at the end of the window. A
 * measure that cannot run leaves its vector undefined, and the line that uses it stops the run.
-* An 80 ps largest step moves the offsets by under 0.05 mV and the margins by under 0.03 mV
-* against 40 ps (two samples at tt and at fast_cold).
-.tran 20p 0.4u 0 80p
+* A 160 ps largest step moves the offset by 0.03 mV at tt and 0.10 mV at fast_cold, the
+* margins by under 0.03 mV and the power by 0.02 uW against 80 ps (nominal runs at revision
+* 41a2184), and 80 ps moved them as little against 40 ps.
+.tran 20p 0.4u 0 160p
 
 .control
 run

@@ -13,14 +13,18 @@ sg13_lv devices.
 The RF pins drive an NMOS differential pair through on-chip MIM capacitors. The pair's current
 is folded by PMOS current sources into a PMOS switching quad, which commutates it at the LO
 frequency, and a PMOS common-gate stage passes the baseband current into two rhigh resistors
-across the outputs (RL, 184 kohm differential). Wide-swing NMOS sinks carry the DC current,
+across the outputs (RL, 148 kohm differential). Wide-swing NMOS sinks carry the DC current,
 and a common-mode loop senses the resistors' centre tap against VCMO and trims a controlled
-part of the sinks.
+part of the sinks. The loop's compensation capacitors hang from that centre tap, which a
+differential signal does not move, so the outputs carry only the limiter's load and their
+own devices, and the output pole lies above 6 MHz at every corner.
 
 A beta-multiplier bias with K = 4 and an rhigh resistor RB sets the transconductance of its
 unit device to a fixed multiple of 1/RB, between 1/RB in strong inversion and ln 4/RB in weak
-inversion. The pair is eight fingers of the unit at the same current density, so the
-conversion gain is set by RL/RB and device ratios:
+inversion. The multiplier's devices are series-parallel composites of the pair's unit finger,
+which keep its current density at 144 times its area, so their mismatch and the supply move
+the current by little (2.4 % sigma, 0.5 % per 100 mV). The pair is eight fingers of the unit
+at the same current density, so the conversion gain is set by RL/RB and device ratios:
 
     G = eta . gm . RL / pi,    gm = 8 . f(K) / RB
 
@@ -145,13 +149,14 @@ size in a comment beside it. The following table gives each block's function.
    * - cg_stage
      - PMOS common-gate pair into the outputs.
    * - load_cmfb
-     - RL as two 92 kohm rhigh halves, NMOS sink cascodes, fixed and controlled sinks, a
-       PMOS-input CM amplifier with 200 fF Miller capacitors from each output to the
+     - RL as two 74 kohm rhigh halves, NMOS sink cascodes, fixed and controlled sinks, a
+       PMOS-input CM amplifier with 400 fF of Miller capacitance from RL's centre tap to the
        controlled sinks' gate, the reset switch and PD pull-downs.
    * - bias
-     - Beta multiplier (K = 4, RB of 20 um rhigh), start-up, BIASOK detector, series PD
-       switches, and self-cascode replicas for VTAIL, VCMI (with a follower), VCAS, VBCG, VBN,
-       VBNC and VCMO.
+     - Beta multiplier (K = 4, MA and MB as 12-level stacks of 12 and 48 unit fingers, RB of
+       2 um x 40 um rhigh), start-up, BIASOK detector, series PD switches, and self-cascode
+       replicas built as composites of their units for VTAIL, VCMI (with a follower), VCAS,
+       VBCG, VBN, VBNC and VCMO.
 
 .. include:: operating_points.rst
 
@@ -279,17 +284,30 @@ table gives what each bench runs.
    * - gain
      - rx_analog with the LO running and RF at -40 dBm at LO + 2 MHz for 0.8 us. The gain is
        fitted over 0.3 us to 0.8 us, and the supply current is averaged over the same window.
-     - conv_gain, conv_gain_stretch
+     - conv_gain, conv_gain_stretch, conv_gain_mismatch (10 samples at slow)
    * - offset
      - rx_analog with the LO running and the RF source at zero EMF, 0.4 us for each of 30
        fixed-seed mismatch samples. The offset is the mean of OUTP - OUTN over the last
        0.1 us, and the sink stack margin is the least Vds - Vdsat of the sink cascodes and
        fixed sinks.
-     - offset, sink_stack_margin, sink_stack_margin_low_supply
+       The same window gives the supply power, to which the sequencer's 0.62 uW at tt is
+       added, and the least Vds - Vdsat of every signal device, the core's read through
+       shadow devices whose terminals follow the core's nodes.
+     - offset, sink_stack_margin, sink_stack_margin_low_supply, active_power_mismatch,
+       signal_margin
    * - noise
-     - .noise of rx_analog from OUTP - OUTN at 400 MHz with the LO static and noiseless RF
-       source resistors. This is an estimate (see below).
+     - .noise of rx_analog at 400 MHz and at 2 MHz with the LO static and noiseless RF source
+       resistors, split by block, and a transient for the conversion gain. These are
+       estimates (see below).
      - noise
+   * - ifband
+     - AC of rx_analog with the LO static, from the pair's gates to OUTP - OUTN, -3 dB point
+       against 0.5 MHz.
+     - if_bandwidth
+   * - vcmi_loop
+     - AC Tian probe in the VCMI follower's feedback net, LO static, each probe copy with its
+       own sources.
+     - vcmi_stability
    * - headroom
      - Operating points of rx_analog with the LO static and the supply stepped down from
        1.20 V in 10 mV steps, judged on the 5 MHz gain against its value at 1.20 V.
@@ -326,10 +344,15 @@ table gives what each bench runs.
        two tones and a gain run against the transistors.
      - iip3, iip3_stretch, model_gain_match
 
-The noise figure is an estimate. It is the output noise density of the whole signal path at
-400 MHz with the LO held static, divided by the gain from the RF pins at the same frequency.
-ngspice has no periodic noise analysis, so the noise that the switching quad folds from other
-LO harmonics is not included.
+The three noise figures are estimates, since ngspice has no periodic noise analysis. The
+noise row's figure (in_noise_nv) is the output noise of the transconductor, its gate
+resistors, the folding sources and the quad at 400 MHz with the LO held static, referred to
+the RF pins through the gain at the same frequency and multiplied by pi/2. The commutating
+quad folds the band beside every odd LO harmonic k onto the IF with a power weight of
+4/(pi k)^2, which sums to one over all bands against 4/pi^2 for the wanted band. The bench
+also prints the load side's noise (common gate, load, CM loop and bias lines) at 2 MHz,
+referred to the pins through the conversion gain of a transient run (load_noise_nv), and the
+root sum of squares of the two (total_noise_nv).
 
 The active power takes the sequencer from its own supply while it counts after release, which
 switches more flip-flops than the READY-high state, so the logic share is an upper estimate.
