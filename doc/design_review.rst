@@ -260,7 +260,7 @@ signoff/ample_rx.toml or by a recorded make target.
        42.9 uA to 198.9 uA; the multiplier's current rose 6 % per 100 mV of supply at tt.
      - The stacked multiplier shields its lower levels from VBP: 0.47 % per 100 mV at tt and
        0.51 % at fast. The output pole no longer depends on the CM capacitors (D3).
-     - ``make corners90`` (record Gain over the Corner Combinations); startup bench's
+     - ``make corners90`` (record Gain and Supply Current over 90 Corners); startup bench's
        references at 1.08 V and 1.32 V
    * - D6
      - major

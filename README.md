@@ -95,6 +95,7 @@ netlist and its co-simulation image).
 | `make margins` | Drain current, gm and Vds - Vdsat of every device at every locked corner (core from its schematic), for the datasheet's operating points |
 | `make macro_supply_ramp` | Ramps the macro's supply with PD low and judges READY against a working signal path, recorded (Supply Ramp of the Macro) |
 | `make crossings` | Each block's shortest bench at the crossing corners, recorded (Crossing Corners) |
+| `make corners90` | The gain bench at the survey's 90 corner combinations, gain and supply current recorded (Gain and Supply Current over 90 Corners) |
 
 ## 4. Layout of the repository
 
