@@ -25,6 +25,7 @@ SURVEY = ROOT / "doc/survey.rst"
 CROSSINGS = ROOT / "doc/crossings.rst"
 TWO_TONE = ROOT / "doc/two_tone.rst"
 SUPPLY_RAMP = ROOT / "doc/supply_ramp.rst"
+CORNERS90 = ROOT / "doc/corners90.rst"
 MODEL = ROOT / "doc/model.rst"
 PENDING = ROOT / "signoff/pending"
 TWO_TONE_RUN = "build/signoff/two_tone_{corner}"
@@ -547,6 +548,19 @@ def targets_table(run, problems):
                      run_of(TWO_TONE, problems), result, agree])
     else:
         body.append(["``make two_tone``", problems.add(TWO_TONE, "two-tone record"), "", "", ""])
+
+    # gain over the 90 combinations
+    if CORNERS90.is_file():
+        results = section(CORNERS90, r"Result")
+        result = first_paragraph(results) if results else None
+        if result is None:
+            result = problems.add(CORNERS90, "no section titled Result with a paragraph")
+        body.append(["``make corners90``", document_title(CORNERS90, problems),
+                     run_of(CORNERS90, problems), result,
+                     folders_agree("corners90_*", run, problems, "corners90")])
+    else:
+        body.append(["``make corners90``", problems.add(CORNERS90, "corners90 record"), "", "",
+                     ""])
 
     # macro supply ramp
     if SUPPLY_RAMP.is_file():
