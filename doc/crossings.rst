@@ -1,7 +1,7 @@
 Crossing Corners
 ================
 
-These figures come from ``make crossings``, run on 2026-12-23 12:25 UTC at commit 446a22b (clean).
+These figures come from ``make crossings``, run on 2026-12-24 02:19 UTC at commit aeb5193 (with uncommitted changes to doc/corners90.rst, doc/model.rst, doc/notes/ci-wall-time.md, doc/operating_points.rst, doc/survey.rst, doc/two_tone.rst, tools/two_tone.py).
 
 1. Corners
 ----------
@@ -94,39 +94,39 @@ The table gives every figure that a locked row judges, against that row's limit 
      - headroom
    * - cross_ss_bcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.47 (pass)
-     - phase_margin_deg = 85.89 (pass)
-     - vdd_min_v at vdd 1.08 = 1.05 (pass)
+     - conv_gain_db = 20.03 (pass)
+     - phase_margin_deg = 84.89 (pass)
+     - vdd_min_v at vdd 1.08 = 0.89 (pass)
    * - cross_ss_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.55 (pass)
-     - phase_margin_deg = 86.87 (pass)
-     - vdd_min_v at vdd 1.08 = 1.03 (pass)
+     - conv_gain_db = 18.93 (pass)
+     - phase_margin_deg = 86.25 (pass)
+     - vdd_min_v at vdd 1.08 = 0.89 (pass)
    * - cross_ff_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 21.53 (pass)
-     - phase_margin_deg = 84.27 (pass)
-     - vdd_min_v at vdd 1.08 = 1.04 (pass)
+     - conv_gain_db = 19.85 (pass)
+     - phase_margin_deg = 83.62 (pass)
+     - vdd_min_v at vdd 1.08 = 0.9 (pass)
    * - cross_ff_bcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 22.17 (pass)
-     - phase_margin_deg = 84.49 (pass)
-     - vdd_min_v at vdd 1.08 = 1 (pass)
+     - conv_gain_db = 20.39 (pass)
+     - phase_margin_deg = 83.66 (pass)
+     - vdd_min_v at vdd 1.08 = 0.88 (pass)
    * - cross_ff_wcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 21.24 (pass)
-     - phase_margin_deg = 86.09 (pass)
-     - vdd_min_v at vdd 1.08 = 0.99 (pass)
+     - conv_gain_db = 19.43 (pass)
+     - phase_margin_deg = 85.67 (pass)
+     - vdd_min_v at vdd 1.08 = 0.88 (pass)
    * - cross_fs_bcs_hot
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 20.92 (pass)
-     - phase_margin_deg = 84.96 (pass)
-     - vdd_min_v at vdd 1.08 = 1.05 (pass)
+     - conv_gain_db = 19.57 (pass)
+     - phase_margin_deg = 84.21 (pass)
+     - vdd_min_v at vdd 1.08 = 0.93 (pass)
    * - cross_sf_wcs_cold
      - ramps = 4 (pass); start_failures = 0 (pass); ramps at vdd 1.08 = 4 (pass); start_failures at vdd 1.08 = 0 (pass); ramps at vdd 1.32 = 4 (pass); start_failures at vdd 1.32 = 0 (pass)
-     - conv_gain_db = 19.38 (pass)
-     - phase_margin_deg = 86.48 (pass)
-     - vdd_min_v at vdd 1.08 = 1.02 (pass)
+     - conv_gain_db = 19.15 (pass)
+     - phase_margin_deg = 85.68 (pass)
+     - vdd_min_v at vdd 1.08 = 0.88 (pass)
 
 4. Failures
 -----------
@@ -144,37 +144,37 @@ The wall time of each run on one core is listed below.
      - cmfb (s)
      - headroom (s)
    * - cross_ss_bcs_cold
-     - 134
-     - 124
-     - 9
-     - 35
+     - 143
+     - 112
+     - 12
+     - 43
    * - cross_ss_wcs_hot
-     - 124
-     - 110
-     - 7
-     - 23
+     - 135
+     - 108
+     - 8
+     - 32
    * - cross_ff_bcs_hot
-     - 92
-     - 88
+     - 128
+     - 125
      - 9
      - 28
    * - cross_ff_bcs_cold
-     - 113
-     - 94
+     - 143
+     - 123
      - 7
-     - 25
+     - 32
    * - cross_ff_wcs_hot
-     - 101
-     - 94
-     - 6
-     - 17
+     - 137
+     - 121
+     - 8
+     - 28
    * - cross_fs_bcs_hot
-     - 106
-     - 106
+     - 148
+     - 127
      - 8
-     - 26
+     - 28
    * - cross_sf_wcs_cold
-     - 111
-     - 93
+     - 153
+     - 119
      - 8
-     - 31
+     - 43

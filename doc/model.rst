@@ -219,80 +219,70 @@ other blocks schematic). It prints the model's IIP3 as iip3_dbm and the absolute
 of the two gains as gain_error_db.
 
 The table gives the model bench's figures from the sign-off run inside .ci/run on a clean
-clone of revision 28b4051 (rx_core extracted, the other blocks schematic), beside the
-transistors' two-tone IIP3. The column Record holds the record Two-Tone Intercept of the
-Transistors, section 2, which was made on an earlier circuit (revision 9b8ad2b: the output
-stack references before their triode devices were shortened, and no supply qualifier). The
-column Rerun holds the two-tone bench on this revision's circuit, run alone with
-``signoff sim signoff/scratch_two_tone.toml two_tone --corner slow_hot``; the other corners
-were not rerun on it.
+clone of revision 4fc4b50 (rx_core extracted, the other blocks schematic), beside the
+transistors' two-tone IIP3 from the record Two-Tone Intercept of the Transistors, section 2,
+made on the same circuit. The model's two-tone run uses a 5 ps largest step, where its
+intercept has converged (note on the model's two-tone step).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
      - Model IIP3 (dBm)
-     - Transistor IIP3, record (dBm)
-     - Transistor IIP3, rerun (dBm)
+     - Transistor IIP3 (dBm)
      - Model gain (dB)
      - Transistor gain (dB)
      - Gain error (dB)
      - dswing (1/V^2)
      - vddok (V)
    * - tt
-     - -11.75
-     - -12.11
-     - not run
-     - 21.87
-     - 21.69
-     - 0.19
-     - -0.008
-     - 0.80
-   * - slow
-     - -14.68
-     - -14.30
-     - not run
-     - 18.35
-     - 18.47
-     - 0.12
-     - -0.005
-     - 0.87
-   * - fast
-     - -13.88
-     - -14.21
-     - not run
-     - 23.66
-     - 23.26
-     - 0.40
-     - -0.097
-     - 0.78
-   * - slow_hot
-     - -16.52
-     - -16.37
-     - -16.05
-     - 20.62
+     - -12.14
+     - -11.70
      - 20.07
-     - 0.55
-     - -0.397
-     - 1.00
-   * - fast_cold
-     - -14.08
-     - -15.13
-     - not run
-     - 20.39
-     - 20.42
-     - 0.03
+     - 19.93
+     - 0.13
      - 0
-     - 0.67
+     - 0.82
+   * - slow
+     - -15.91
+     - -13.90
+     - 19.10
+     - 19.05
+     - 0.05
+     - 0
+     - 0.89
+   * - fast
+     - -10.45
+     - -10.47
+     - 20.64
+     - 20.40
+     - 0.24
+     - 0
+     - 0.80
+   * - slow_hot
+     - -14.87
+     - -14.54
+     - 19.62
+     - 19.15
+     - 0.47
+     - -0.331
+     - 1.01
+   * - fast_cold
+     - -14.97
+     - -13.83
+     - 19.39
+     - 19.37
+     - 0.01
+     - 0
+     - 0.69
 
-The iip3 row (at least -17 dBm) is met at every corner, with 0.52 dB to spare at slow_hot,
-and the model_gain_match row (at most 1 dB) with 0.45 dB to spare there. At slow_hot the
-model reads 0.47 dB under the transistors of the same circuit. The largest difference from
-the record, 1.05 dB at fast_cold, is against the earlier circuit.
+The iip3 row (at least -17 dBm) is met at every corner, with 1.09 dB to spare at slow, and
+the model_gain_match row (at most 1 dB) with 0.53 dB to spare at slow_hot. The model reads
+0.33 dB to 2.01 dB under the transistors at four corners, most at slow, and 0.02 dB over
+them at fast.
 
 The supply threshold vddok lies near 1.0 V only at slow_hot, where the output branch has
-the least room; elsewhere BIASOK's supply qualifier trips at 0.67 V to 0.87 V (record
-Supply Ramp of the Macro).
+the least room; elsewhere BIASOK's supply qualifier trips at 0.69 V to 0.89 V.
 
 Three corners of the model bench and the transistor gain run share the machine with the
 other sign-off benches. On a quiet core the bench takes 250 to 290 s a corner, about

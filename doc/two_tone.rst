@@ -1,7 +1,7 @@
 Two-Tone Intercept of the Transistors
 =====================================
 
-These figures come from ``make two_tone``, run on 2026-12-23 09:31 UTC at commit 489adfb (with uncommitted changes to README.md, doc/images/cm_loop.png, doc/performance.rst).
+These figures come from ``make two_tone``, run on 2026-12-24 01:30 UTC at commit aeb5193 (clean).
 
 1. Conditions
 -------------
@@ -24,37 +24,37 @@ The table gives the intercept at each locked corner, and the wall time of each r
      - Wall time (s)
      - Result
    * - tt
-     - -11.76
-     - -11.54
-     - -11.76
+     - -11.70
+     - -11.68
+     - -11.70
      - 0.01
-     - 639
+     - 1631
      - measured
    * - slow
-     - -13.88
-     - -13.42
-     - -13.88
-     - 0.04
-     - 640
+     - -13.90
+     - -13.83
+     - -13.90
+     - 0.03
+     - 1670
      - measured
    * - fast
-     - -11.67
-     - -11.51
-     - -11.67
+     - -10.47
+     - -10.47
+     - -10.47
      - 0.00
-     - 643
+     - 1657
      - measured
    * - slow_hot
-     - -16.05
-     - -15.97
-     - -16.05
+     - -14.53
+     - -14.54
+     - -14.54
      - 0.02
-     - 625
+     - 1653
      - measured
    * - fast_cold
-     - -13.88
-     - -13.41
-     - -13.88
+     - -13.83
+     - -13.75
+     - -13.83
      - 0.01
-     - 636
+     - 1646
      - measured

@@ -136,8 +136,10 @@ def faults_of(bench, text):
 
 def simulate(config, run, log):
     """One signoff sim of one bench at one corner, in its own folder."""
+    # Nominal runs only: the gain and offset benches carry rows with mismatch samples, which
+    # would otherwise run at every corner named here.
     command = ["signoff", "sim", config, run.bench, "--corner", run.corner,
-               "--out", run.out, "-j", "1"]
+               "--out", run.out, "-j", "1", "--samples", "0"]
     if run.at:
         command += ["--at", run.at]
     if run.schematic:

@@ -45,3 +45,30 @@ In the clean-clone CI run of revision ab25827 (`env HOME= bash .ci/run`), `make 
 took 1423 s and the whole run about 24 minutes. The spec check of ample_rx took 1139 s
 with 22 of 22 rows met, the planted faults 264 s with 3 of 3 caught, and rx_core's
 configuration ran beside it and ended in SIGNOFF PASS.
+
+## 4. Second failure: the mismatch rows and the composite bias
+
+The clean-clone CI run of revision 4fc4b50 (`env HOME= CI=true bash .ci/run`) passed with both
+configurations at SIGNOFF PASS, but `make check` took 2185 s and the whole run 36.5 minutes,
+over the 30 minutes that CI aims at. The spec check of ample_rx took 1737 s and its planted
+faults 418 s. Three changes of that revision added to the run:
+
+- The bias block grew from 115 to 194 devices, because the beta multiplier and the replicas
+  are now series-parallel composites of their units (notes on the multiplier's mismatch and
+  on the replicas). A gain run at tt took 111.7 s with the composite multiplier against
+  95.7 s before, side by side on the same machine; the replicas add a similar share.
+- The signal_margin row runs the offset bench on 30 more samples (slow_hot), and the
+  conv_gain_mismatch row runs the gain bench on 10 samples at slow.
+- The noise bench runs a transient for the conversion gain (about 100 s).
+
+The offset bench's largest step went from 80 ps to 160 ps, which moved the offset by
+0.03 mV at tt and 0.10 mV at fast_cold and the margins by under 0.03 mV, and saved about
+9 % a run. The sequencer's gate netlist clocked in the offset bench made each run 2.5 times
+as long (75.8 s against 29.8 s), so the active_power_mismatch row adds the sequencer's
+0.62 uW at tt from the power bench as a constant; the receiver's mismatch does not move it.
+
+From the run folders' file times, the five wake runs took about 5100 s of CPU, the 120
+offset runs about 4300 s and the 15 gain runs about 2100 s. Cuts that keep every row, not
+yet made: a gain record of 0.7 us with its window from 0.2 us (the gain moved by 0.005 dB
+or less at tt, slow and fast when the same records were read so), and composites with fewer
+series levels, which trade matching for devices.
