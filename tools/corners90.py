@@ -12,6 +12,8 @@ import sys
 import textwrap
 import time
 
+from survey import netlist_state, shell, table
+
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES  = ("typ", "wcs", "bcs")
 TEMPS     = (-20, 25, 85)
@@ -106,35 +108,8 @@ def run_corner(corner):
 
 
 # ---- Record ---------------------------------------------------------------------------------
-def shell(*command):
-    return subprocess.run(command, capture_output=True, text=True, check=True).stdout.strip()
-
-
 def number(value, digits):
     return "n/a" if value is None else f"{value:.{digits}f}"
-
-
-def netlist_state():
-    revision = shell("git", "rev-parse", "--short", "HEAD")
-    dirty = sorted(set(shell("git", "diff", "--name-only", "HEAD", "--", *NETLISTS).split()
-                       + shell("git", "ls-files", "--others", "--exclude-standard", "--",
-                               *NETLISTS).split()))
-    text = revision
-    if dirty:
-        text += " with uncommitted changes to " + ", ".join(dirty)
-    content = shell("git", "diff", "HEAD", "--", *NETLISTS) + "".join(
-        pathlib.Path(name).read_text() for name in dirty if pathlib.Path(name).is_file())
-    return text, content
-
-
-def table(header, rows):
-    widths = [max(len(cell) for cell in column) for column in zip(header, *rows)]
-    rule = "  ".join("=" * width for width in widths)
-
-    def row(cells):
-        return "  ".join(cell.ljust(width) for cell, width in zip(cells, widths)).rstrip()
-
-    return [rule, row(header), rule] + [row(cells) for cells in rows] + [rule, ""]
 
 
 def aims(results, reference):
@@ -244,14 +219,14 @@ def main():
         corners = [c for c in corners if c["name"] in wanted]
 
     started = shell("date")
-    revision, before = netlist_state()
+    revision, before = netlist_state(NETLISTS)
     begin = time.monotonic()
     plan = corners + [dict(name=REFERENCE, process="tt", passives="typ", temp=25, vdd=1.20)]
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.jobs) as pool:
         outcome = list(pool.map(run_corner, plan))
     results, reference = outcome[:-1], outcome[-1]
     seconds = time.monotonic() - begin
-    changed = netlist_state()[1] != before
+    changed = netlist_state(NETLISTS)[1] != before
 
     for r in outcome:
         print(f'{r["name"]:<18} {r["status"]:<6} gain {number(r["gain_db"], 2):>7} dB  '

@@ -148,16 +148,16 @@ def number(value, digits):
     return text[1:] if text.startswith("-") and not text.strip("-0.") else text
 
 
-def netlist_state():
+def netlist_state(netlists=NETLISTS):
     """Revision and the netlists' uncommitted changes, with their content."""
     revision = shell("git", "rev-parse", "--short", "HEAD")
-    dirty = sorted(set(shell("git", "diff", "--name-only", "HEAD", "--", *NETLISTS).split()
+    dirty = sorted(set(shell("git", "diff", "--name-only", "HEAD", "--", *netlists).split()
                        + shell("git", "ls-files", "--others", "--exclude-standard", "--",
-                               *NETLISTS).split()))
+                               *netlists).split()))
     text = revision
     if dirty:
         text += " with uncommitted changes to " + ", ".join(dirty)
-    content = shell("git", "diff", "HEAD", "--", *NETLISTS) + "".join(
+    content = shell("git", "diff", "HEAD", "--", *netlists) + "".join(
         pathlib.Path(name).read_text() for name in dirty if pathlib.Path(name).is_file())
     return text, content
 
