@@ -28,17 +28,17 @@ SCALES         = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 
 
 
 # ---- Corners --------------------------------------------------------------------------------
-def corner_name(process, passives, temp, supply):
+def corner_name(process, passives, temp, supply, prefix="s"):
     temp_tag = f"m{-temp}" if temp < 0 else str(temp)
-    return f"s_{process}_{passives}_{temp_tag}_{round(supply * 100)}"
+    return f"{prefix}_{process}_{passives}_{temp_tag}_{round(supply * 100)}"
 
 
-def combinations():
+def combinations(prefix="s"):
     for process in PROCESSES:
         for passives in PASSIVES:
             for temp in TEMPS:
                 for supply in SUPPLIES:
-                    yield dict(name=corner_name(process, passives, temp, supply),
+                    yield dict(name=corner_name(process, passives, temp, supply, prefix),
                                process=process, passives=passives, temp=temp, vdd=supply)
 
 
