@@ -30,15 +30,21 @@ CLB      biasok 0    50f
 
 * A 40 ps largest step reads the gain about 0.03 dB low (21.665, 21.689 and 21.695 dB at tt
 * for 40, 20 and 10 ps), and the window from 0.3 us reads 0.002 dB above the one from 0.5 us.
+* The record is 0.15 us of settling and one IF period: over the 15 gain records of the sign-off
+* run of revision 4fc4b50 (five corners and ten samples at slow), the window from 0.15 us to
+* 0.65 us read within 0.0012 dB of the one from 0.3 us to 0.8 us. reltol=1e-3 in this deck
+* alone takes 10 % fewer steps and 19 % less time; it read 19.9358 dB against 19.9333 dB at
+* tt over the same window. The other decks keep the configuration's 1e-4.
+.options reltol=1e-3
 .control
-tran 10p 0.8u 0 40p
+tran 10p 0.65u 0 40p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 wrdata gain.txt v(rfp) v(rfn) v(outp) v(outn)
 
 * Supply current over the post script's gain window
-meas tran supply_a avg i(vdd) from=0.3u to=0.8u
+meas tran supply_a avg i(vdd) from=0.15u to=0.65u
 let supply_ua = -supply_a * 1e6
 echo "supply_ua = $&supply_ua"
 .endc

@@ -74,8 +74,8 @@ echo "conv_gain_static_db = $&conv_gain_static_db"
 let folding = pi / 2
 echo "folding = $&folding" >> noise_gains.txt
 
-* Conversion gain, LO running
-tran 10p 0.8u 0 40p
+* Conversion gain, LO running: 0.15 us of settling and one IF period, as in the gain bench
+tran 10p 0.65u 0 40p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

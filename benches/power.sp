@@ -37,10 +37,11 @@ CLB      biasok 0    50f
 CLS      rst_seq 0   20f
 CLR      ready_seq 0 50f
 
-* One IF period after 0.3 us of settling. The sequencer counts during this window, which
-* switches more than its idle READY-high state, so its share is an upper estimate.
-.tran 20p 0.8u 0 40p
-.meas tran analog_current avg i(VDD) from=0.3u to=0.8u
-.meas tran logic_current avg i(VDDSEQ) from=0.3u to=0.8u
+* One IF period after 0.15 us of settling. The sequencer counts during this window, which
+* switches more than its idle READY-high state, so its share is an upper estimate. At tt the
+* window from 0.15 us read 91.371 uW against 91.362 uW from 0.3 us to 0.8 us (revision 4fc4b50).
+.tran 20p 0.65u 0 40p
+.meas tran analog_current avg i(VDD) from=0.15u to=0.65u
+.meas tran logic_current avg i(VDDSEQ) from=0.15u to=0.65u
 .meas tran active_power_uw param='-(analog_current+logic_current)*vdd*1e6'
 .end

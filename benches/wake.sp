@@ -34,6 +34,10 @@ CLR      ready 0     50f
 * period after it, and the settled window is the record's last IF period. In the 6 us records of
 * revision 489adfb the tone at READY was within 0.02 dB of its amplitude between 5 us and 6 us
 * at all five corners.
+* reltol=1e-3 in this deck alone takes 25 % fewer steps: at tt it read a wake time of
+* 2.00281 us, a tone error of 0.0002 dB and a settled gain of 19.9399 dB against 2.00284 us,
+* 0.0002 dB and 19.9364 dB at the configuration's 1e-4 (revision 4fc4b50).
+.options reltol=1e-3
 .control
 tran 20p 4u 0 40p
 set wr_singlescale

@@ -686,7 +686,7 @@ def main():
                            f"judged, from {sentence}", ""]
                   + row_table(rows, values, run, origin, problems))
     lines += part("supply", ["The following table gives the mean supply current of rx_analog "
-                             "over the gain bench's measurement window (0.3 us to 0.8 us) at "
+                             "over the gain bench's measurement window (0.15 us to 0.65 us) at "
                              f"each corner, from {short}", ""]
                   + supply_table(run, problems))
     lines += part("targets", ["The following table gives the result of each make target "

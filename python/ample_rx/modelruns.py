@@ -31,7 +31,7 @@ RUN_SECONDS = 900           # guard against a hung simulator, never reached by a
 # gain bench: RF at LO + 2 MHz, read over its last half microsecond
 GAIN_RF = 402e6
 GAIN_IF = 2e6
-GAIN_WINDOW = (0.3e-6, 0.8e-6)
+GAIN_WINDOW = (0.15e-6, 0.65e-6)
 
 # The model's outputs carry the commuted current's products at the LO's odd harmonics with
 # only the limiter's load to filter them, and at the deck's 20 ps largest step their
@@ -306,21 +306,25 @@ def model_parameters(header, netlist, folder):
             raise MeasureError(f"{path} is missing")
     vdd = vdd_of(header)
 
+    # The zero-IF run takes about as long as the other five together and shares nothing with
+    # them, so it runs beside them as a second ngspice process.
     values = {}
-    log = block_run("linearity", header, netlist, folder)
-    linear = linearity_parameters(folder, log)
-    shorted = linear.pop("shorted")
-    values.update(linear)
-    block_run("commutation", header, netlist, folder)
-    values.update(commutation_parameters(folder, vdd))
-    log = block_run("load", header, netlist, folder)
-    values.update(load_parameters(folder, shorted))
-    values.update(powerdown_parameters(log, values["rload"]))
-    block_run("release", header, netlist, folder)
-    values.update(release_parameters(folder, vdd))
-    block_run("supply", header, netlist, folder)
-    values.update(supply_parameters(folder))
-    block_run("zero_if", header, netlist, folder)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        zero_if_run = pool.submit(block_run, "zero_if", header, netlist, folder)
+        log = block_run("linearity", header, netlist, folder)
+        linear = linearity_parameters(folder, log)
+        shorted = linear.pop("shorted")
+        values.update(linear)
+        block_run("commutation", header, netlist, folder)
+        values.update(commutation_parameters(folder, vdd))
+        log = block_run("load", header, netlist, folder)
+        values.update(load_parameters(folder, shorted))
+        values.update(powerdown_parameters(log, values["rload"]))
+        block_run("release", header, netlist, folder)
+        values.update(release_parameters(folder, vdd))
+        block_run("supply", header, netlist, folder)
+        values.update(supply_parameters(folder))
+        zero_if_run.result()
     values.update(swing_parameters(header, folder, values))
 
     card = ["* Model card of rx_analog, written by python3 -m ample_rx model-params",

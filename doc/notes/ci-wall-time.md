@@ -72,3 +72,37 @@ offset runs about 4300 s and the 15 gain runs about 2100 s. Cuts that keep every
 yet made: a gain record of 0.7 us with its window from 0.2 us (the gain moved by 0.005 dB
 or less at tt, slow and fast when the same records were read so), and composites with fewer
 series levels, which trade matching for devices.
+
+## 5. Fix of the second failure
+
+Three measurements set the cuts.
+
+- Every LO-paced deck spends about 80 % of its time in the bias block. A gain run at tt of
+  0.2 us took 31.6 s, and 56.9 s with a second, unconnected bias instance beside the first
+  (ngspice's own rusage: 91 % of the time is device load). The step count, not the solver,
+  sets the rest.
+- The 40 ps largest step limits the gain bench's steps: 80 ps took 25 % less time but read
+  the gain 0.09 dB low at tt, so the step stays. reltol=1e-3 in place of 1e-4 took 19 % less
+  time on the gain bench and 25 % fewer steps on the wake bench, and moved the gain by
+  +0.0025 dB, the wake's settled gain by +0.0035 dB and its wake time by 0.03 ns at tt. On
+  the offset bench 1e-3 and 3e-4 moved the offsets by up to 0.25 mV, so it stays at 1e-4
+  there. The trapezoidal method at 40 ps and 80 ps read the gain 0.034 and 0.003 dB above
+  the 40 ps gear run and saved less than reltol did, so gear stays.
+- The records are longer than their windows need. Over the 15 gain records of the sign-off
+  run of revision 4fc4b50, the window from 0.15 us to 0.65 us read within 0.0012 dB of the one
+  from 0.3 us to 0.8 us. The offset bench's window from 0.2 us to 0.3 us read the offsets
+  within 0.03 mV, the margins within 0.11 mV and the power within 0.005 uW of the one from
+  0.3 us to 0.4 us, in one sample at each of tt, slow, slow_hot and fast_cold. The power
+  bench's window from 0.15 us read 91.371 uW against 91.362 uW.
+
+The gain and noise benches' records end at 0.65 us and their windows start at 0.15 us, which
+the model bench's transistor and model gain runs follow. The wake and gain decks set
+reltol=1e-3 for themselves, with their evidence in the deck. The offset bench ends at 0.3 us
+with its window from 0.2 us, and the power bench at 0.65 us with its window from 0.15 us. The
+model bench's zero-IF block run, about half of its block runs' time, runs beside the other
+block runs, which shortens the logic bench and the model bench's block part.
+
+Planted faults share the cores: signoff gives each of the three faults a third of the machine
+(two cores of eight), so the fault with the most runs sets the time. In the run of revision
+4fc4b50 the model fault ran its five corners two at a time, three rounds of about 140 s, and
+the start-up fault its 15 runs in eight rounds.
