@@ -89,40 +89,43 @@ XSM6     sh_fn  sh_vbp   sh_vdd   sh_vdd  sg13_lv_pmos  w=111u  l=1u     ng=60  
 + @n.xdut.xload.xm20.nsg13_lv_nmos[vds]
 + @n.xdut.xload.xm20.nsg13_lv_nmos[vdss]
 
-* Means over 40 whole LO periods, after 0.2 us of settling. The sink stack margin is
+* Means over 20 whole LO periods, after 0.15 us of settling. The sink stack margin is
 * the least Vds - Vdsat of the sink cascodes and fixed sinks at the end of the window. A
 * measure that cannot run leaves its vector undefined, and the line that uses it stops the run.
 * A 160 ps largest step moves the offset by 0.03 mV at tt and 0.10 mV at fast_cold, the
 * margins by under 0.03 mV and the power by 0.02 uW against 80 ps (nominal runs at revision
 * 41a2184), and 80 ps moved them as little against 40 ps.
-* The window from 0.2 us to 0.3 us read the offset within 0.03 mV, the margins within 0.11 mV
-* and the power within 0.005 uW of the one from 0.3 us to 0.4 us, in one sample at each of tt,
-* slow, slow_hot and fast_cold (revision 4fc4b50, 0.6 us records); the signal margin at
-* slow_hot still falls by about 0.1 mV a tenth of a microsecond there, so the shorter record
-* reads it 0.11 mV higher. reltol stays at 1e-4 here: 1e-3 and 3e-4 moved the offsets by up
-* to 0.25 mV. The record runs 1 ns past the window, so that a value at 0.3 us exists.
-.tran 20p 0.301u 0 160p
+* In one sample at each of tt, slow, slow_hot and fast_cold (revision 4fc4b50), the window
+* from 0.15 us to 0.2 us read the offset within 0.04 mV, the margins within 0.23 mV and the
+* power within 0.02 uW of the one from 0.3 us to 0.4 us; the signal margin at slow_hot still
+* falls by about 0.1 mV a tenth of a microsecond, so the short record reads it 0.23 mV high.
+* reltol=1e-3 in this deck alone takes 37 % less time and moved the offsets by 0.10 to 0.26 mV,
+* the margins by under 0.14 mV and the power by under 0.13 uW in the same samples, against a
+* sigma limit of 15 mV and margins judged at 25 mV. The record runs 1 ns past the window, so
+* that a value at 0.2 us exists.
+.options reltol=1e-3
+.tran 20p 0.201u 0 160p
 
 .control
 run
 let difference = v(outp) - v(outn)
 let common = (v(outp) + v(outn)) / 2
-meas tran out_offset_v avg difference     from=0.2u to=0.3u
-meas tran out_cm_v     avg common         from=0.2u to=0.3u
-meas tran vcmo_v       avg v(xdut.vcmo)   from=0.2u to=0.3u
+meas tran out_offset_v avg difference     from=0.15u to=0.2u
+meas tran out_cm_v     avg common         from=0.15u to=0.2u
+meas tran vcmo_v       avg v(xdut.vcmo)   from=0.15u to=0.2u
 let out_offset_mv = out_offset_v * 1000
 let cm_error_mv = (out_cm_v - vcmo_v) * 1000
 echo "out_offset_mv = $&out_offset_mv"
 echo "cm_error_mv = $&cm_error_mv"
 
-meas tran vds_xm17  find @n.xdut.xload.xm17.nsg13_lv_nmos[vds]  at=0.3u
-meas tran vdss_xm17 find @n.xdut.xload.xm17.nsg13_lv_nmos[vdss] at=0.3u
-meas tran vds_xm18  find @n.xdut.xload.xm18.nsg13_lv_nmos[vds]  at=0.3u
-meas tran vdss_xm18 find @n.xdut.xload.xm18.nsg13_lv_nmos[vdss] at=0.3u
-meas tran vds_xm19  find @n.xdut.xload.xm19.nsg13_lv_nmos[vds]  at=0.3u
-meas tran vdss_xm19 find @n.xdut.xload.xm19.nsg13_lv_nmos[vdss] at=0.3u
-meas tran vds_xm20  find @n.xdut.xload.xm20.nsg13_lv_nmos[vds]  at=0.3u
-meas tran vdss_xm20 find @n.xdut.xload.xm20.nsg13_lv_nmos[vdss] at=0.3u
+meas tran vds_xm17  find @n.xdut.xload.xm17.nsg13_lv_nmos[vds]  at=0.2u
+meas tran vdss_xm17 find @n.xdut.xload.xm17.nsg13_lv_nmos[vdss] at=0.2u
+meas tran vds_xm18  find @n.xdut.xload.xm18.nsg13_lv_nmos[vds]  at=0.2u
+meas tran vdss_xm18 find @n.xdut.xload.xm18.nsg13_lv_nmos[vdss] at=0.2u
+meas tran vds_xm19  find @n.xdut.xload.xm19.nsg13_lv_nmos[vds]  at=0.2u
+meas tran vdss_xm19 find @n.xdut.xload.xm19.nsg13_lv_nmos[vdss] at=0.2u
+meas tran vds_xm20  find @n.xdut.xload.xm20.nsg13_lv_nmos[vds]  at=0.2u
+meas tran vdss_xm20 find @n.xdut.xload.xm20.nsg13_lv_nmos[vdss] at=0.2u
 let stack_margin_mv = vds_xm17 - vdss_xm17
 if vds_xm18 - vdss_xm18 < stack_margin_mv
   let stack_margin_mv = vds_xm18 - vdss_xm18
@@ -151,7 +154,7 @@ let measured = 0
 foreach device $devices
   let margin = @{$device}[vds] - @{$device}[vdss]
   unlet device_margin
-  meas tran device_margin avg margin from=0.2u to=0.3u
+  meas tran device_margin avg margin from=0.15u to=0.2u
   let measured = measured + 1
   if device_margin < signal_margin
     let signal_margin = device_margin
@@ -169,8 +172,8 @@ end
 * period but made each run 2.5 times as long; its share is the logic current of the power
 * bench at tt (0.515 uA at 1.2 V), which no receiver mismatch moves. The figure is judged at
 * tt only.
-meas tran analog_current avg i(vdd) from=0.2u to=0.3u
-meas tran supply_v       avg v(vdd) from=0.2u to=0.3u
+meas tran analog_current avg i(vdd) from=0.15u to=0.2u
+meas tran supply_v       avg v(vdd) from=0.15u to=0.2u
 let sequencer_uw = 0.62
 let active_power_uw = -analog_current * supply_v * 1e6 + sequencer_uw
 echo "active_power_uw = $&active_power_uw"

@@ -36,10 +36,12 @@ CLR      ready 0     50f
 * at all five corners.
 * reltol=1e-3 in this deck alone takes 25 % fewer steps: at tt it read a wake time of
 * 2.00281 us, a tone error of 0.0002 dB and a settled gain of 19.9399 dB against 2.00284 us,
-* 0.0002 dB and 19.9364 dB at the configuration's 1e-4 (revision 4fc4b50).
+* 0.0002 dB and 19.9364 dB at the configuration's 1e-4 (revision 4fc4b50). A 60 ps largest
+* step takes another 26 % fewer steps and reads the settled gain 0.042 dB low (19.8975 dB),
+* the wake time and the tone error as before; 80 ps read it 0.094 dB low.
 .options reltol=1e-3
 .control
-tran 20p 4u 0 40p
+tran 20p 4u 0 60p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12

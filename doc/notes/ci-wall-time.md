@@ -85,8 +85,7 @@ Three measurements set the cuts.
   the gain 0.09 dB low at tt, so the step stays. reltol=1e-3 in place of 1e-4 took 19 % less
   time on the gain bench and 25 % fewer steps on the wake bench, and moved the gain by
   +0.0025 dB, the wake's settled gain by +0.0035 dB and its wake time by 0.03 ns at tt. On
-  the offset bench 1e-3 and 3e-4 moved the offsets by up to 0.25 mV, so it stays at 1e-4
-  there. The trapezoidal method at 40 ps and 80 ps read the gain 0.034 and 0.003 dB above
+  the offset bench 1e-3 moved the offsets by 0.10 to 0.26 mV (section 6). The trapezoidal method at 40 ps and 80 ps read the gain 0.034 and 0.003 dB above
   the 40 ps gear run and saved less than reltol did, so gear stays.
 - The records are longer than their windows need. Over the 15 gain records of the sign-off
   run of revision 4fc4b50, the window from 0.15 us to 0.65 us read within 0.0012 dB of the one
@@ -106,3 +105,42 @@ Planted faults share the cores: signoff gives each of the three faults a third o
 (two cores of eight), so the fault with the most runs sets the time. In the run of revision
 4fc4b50 the model fault ran its five corners two at a time, three rounds of about 140 s, and
 the start-up fault its 15 runs in eight rounds.
+
+## 6. Third run
+
+The clean-clone CI run of revision 57c5e86 (`env HOME= CI=true bash .ci/run`) passed with both
+configurations at SIGNOFF PASS in 33.9 minutes: `make check` took 2034 s, the spec check 1631 s
+and the planted faults 368 s. A testbench of other work held one core for the last eight
+minutes of the spec check. The cuts of section 5 saved only 7 %, because a run on the fully
+loaded machine takes far longer than alone (the gain run at tt 214 s in the CI run against
+83 s alone), so the shorter records bought less than the runs alone had shown, and the
+offset bench's 120 runs, now 35 % of the spec check, stayed the largest part.
+
+Two more measures were tried and left out:
+- An own extraction of rx_core with its parallel fingers merged into one device each and its
+  shorted dummies dropped (84 devices to 11, every capacitor kept) took 23 % less time on the
+  gain bench, but read the gain 0.21 dB higher at tt (20.142 dB against 19.936 dB) at the same
+  supply current, because the model treats ng fingers of one device otherwise than ng devices
+  of one finger. A sign-off on such a netlist would not judge Magic's extraction.
+- A leaner bias (one PD switch for every mirror branch, and single long devices in place of
+  the series stacks of 1 um units) removed 27 of 194 devices and took 8 % less time on a gain
+  run; it would change the circuit that the records of the survey, the two-tone run and the
+  crossings were made on. ngspice's bypass option does not act on the kit's OSDI devices.
+
+The offset bench now ends at 0.2 us with its window from 0.15 us (20 LO periods) and sets
+reltol=1e-3 for itself, which took 37 % less time a run. In one sample at each of tt, slow,
+slow_hot and fast_cold, the window read the offsets within 0.04 mV, the margins within
+0.23 mV (the signal margin at slow_hot, which still falls slowly) and the power within
+0.02 uW of the window from 0.3 us to 0.4 us; reltol=1e-3 moved the offsets by 0.10 to
+0.26 mV, the margins by under 0.14 mV and the power by under 0.13 uW, against a sigma limit
+of 15 mV and margins judged at 25 mV.
+
+The wake deck's largest step went from 40 ps to 60 ps, which takes 26 % fewer steps. At tt
+it read the settled gain 0.042 dB low (19.8975 dB against 19.9399 dB, both at reltol=1e-3)
+and the wake time and tone error as before, so the function rows read the gain slightly
+pessimistically. 80 ps read it 0.094 dB low and was left out.
+
+Planted faults share the machine in thirds: signoff gives each of the three faults 8 // 3 = 2
+cores for its whole run. In the run of revision 57c5e86 the start-up fault's 15 runs took
+367 s in eight rounds, the model fault's five corners 350 s in three rounds, and the
+sequencer fault 177 s.
