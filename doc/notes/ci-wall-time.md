@@ -144,3 +144,14 @@ Planted faults share the machine in thirds: signoff gives each of the three faul
 cores for its whole run. In the run of revision 57c5e86 the start-up fault's 15 runs took
 367 s in eight rounds, the model fault's five corners 350 s in three rounds, and the
 sequencer fault 177 s.
+
+## 7. Result
+
+The clean-clone CI run of revision c0289b1 (`env HOME= CI=true bash .ci/run`) passed with both
+configurations at SIGNOFF PASS in 28.3 minutes: `make check` took 1697 s, the spec check of
+ample_rx 1271 s with 27 of 27 rows met, the planted faults 385 s with 3 of 3 caught, and
+rx_core's configuration 224 s beside it. Against the run of revision 4fc4b50 the worst
+figures moved by 0.01 dB or less in gain and by under 0.1 mV in the offset sigma. The margin
+to 30 minutes is under two minutes, and the faults, which signoff runs on two cores each,
+now take a quarter of the run: a fourth fault would leave each of them two cores, a fifth
+only one.
