@@ -151,7 +151,8 @@ The clean-clone CI run of revision c0289b1 (`env HOME= CI=true bash .ci/run`) pa
 configurations at SIGNOFF PASS in 28.3 minutes: `make check` took 1697 s, the spec check of
 ample_rx 1271 s with 27 of 27 rows met, the planted faults 385 s with 3 of 3 caught, and
 rx_core's configuration 224 s beside it. Against the run of revision 4fc4b50 the worst
-figures moved by 0.01 dB or less in gain and by under 0.1 mV in the offset sigma. The margin
+conversion gain went from 19.05 dB to 19.04 dB (slow), the offset sigma from 6.61 mV to
+6.60 mV and the least signal margin from 30.7 mV to 30.74 mV. The margin
 to 30 minutes is under two minutes, and the faults, which signoff runs on two cores each,
 now take a quarter of the run: a fourth fault would leave each of them two cores, a fifth
 only one.
