@@ -34,7 +34,7 @@ CLB      biasok 0    50f
 * run of revision 4fc4b50 (five corners and ten samples at slow), the window from 0.15 us to
 * 0.65 us read within 0.0012 dB of the one from 0.3 us to 0.8 us. reltol=1e-3 in this deck
 * alone takes 10 % fewer steps and 19 % less time; it read 19.9358 dB against 19.9333 dB at
-* tt over the same window. The other decks keep the configuration's 1e-4.
+* tt over the same window. The wake and offset decks set it too; the others keep 1e-4.
 .options reltol=1e-3
 .control
 tran 10p 0.65u 0 40p
