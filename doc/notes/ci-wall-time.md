@@ -101,10 +101,6 @@ with its window from 0.2 us, and the power bench at 0.65 us with its window from
 model bench's zero-IF block run, about half of its block runs' time, runs beside the other
 block runs, which shortens the logic bench and the model bench's block part.
 
-Planted faults share the cores: signoff gives each of the three faults a third of the machine
-(two cores of eight), so the fault with the most runs sets the time. In the run of revision
-4fc4b50 the model fault ran its five corners two at a time, three rounds of about 140 s, and
-the start-up fault its 15 runs in eight rounds.
 
 ## 6. Third run
 
@@ -141,9 +137,10 @@ and the wake time and tone error as before, so the function rows read the gain s
 pessimistically. 80 ps read it 0.094 dB low and was left out.
 
 Planted faults share the machine in thirds: signoff gives each of the three faults 8 // 3 = 2
-cores for its whole run. In the run of revision 57c5e86 the start-up fault's 15 runs took
-367 s in eight rounds, the model fault's five corners 350 s in three rounds, and the
-sequencer fault 177 s.
+cores for its whole run, so the fault with the most runs sets the time. In the run of
+revision 4fc4b50 the model fault ran its five corners in three rounds of about 140 s; in the
+run of revision 57c5e86 the start-up fault's 15 runs took 367 s in eight rounds, the model
+fault's five corners 350 s in three rounds, and the sequencer fault 177 s.
 
 ## 7. Result
 
