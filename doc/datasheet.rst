@@ -76,10 +76,13 @@ The macro (ample_rx) has the following pins.
      - 4 MHz wake-up clock; may stop once READY is high
    * - OUTP, OUTN
      - out
-     - differential baseband, common mode set by VCMO near 0.5 V, for a 200 fF load each
+     - differential baseband, common mode set by VCMO, for a 200 fF load each; it moves
+       with the corner and is lowest at fast_cold
    * - READY
      - out
-     - high once the baseband is valid, low while PD is high or BIASOK is low
+     - high once the baseband is valid after PD falls on a settled supply, low while PD is
+       high or BIASOK is low; with PD held low through a slow supply ramp it can rise before
+       the bias settles (section 9, open items)
    * - VDD, VSS
      - supply
      - 1.08 V to 1.32 V, shared by the analog blocks and the sequencer
